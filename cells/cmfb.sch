@@ -14,6 +14,7 @@ T {Current at tt, I0 = 13 uA: 3.3 uA (ib) + 2 x 3.3 uA (tails) + 2.4 uA (replica
 T {Rule: M12 is a scaled copy of the ota's output source (same unit); its current c x ib must equal (its units / 20) x the ota's output current.} -200 -268 0 0 0.3 0.3 {}
 C {ipin.sym} -160 -200 0 0 {name=p1 lab=vdd}
 C {ipin.sym} -160 -170 0 0 {name=p2 lab=vss}
+C {ipin.sym} -160 -155 0 0 {name=p8 lab=vsub}
 C {ipin.sym} -160 -140 0 0 {name=p3 lab=outp}
 C {ipin.sym} -160 -110 0 0 {name=p4 lab=outn}
 C {ipin.sym} -160 -80 0 0 {name=p5 lab=vcm}
@@ -63,25 +64,25 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 0 0 0 {name=M8 L=3 W=1 nf=1 mult=4 ad="'
 C {lab_pin.sym} 1420 -30 0 1 {name=l29 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 1420 30 0 1 {name=l30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1380 0 0 0 {name=l31 sig_type=std_logic lab=dx}
-C {lab_pin.sym} 1420 0 0 1 {name=l32 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 0 0 1 {name=l32 sig_type=std_logic lab=vsub}
 T {M8: mirror input, 4 units W1 L3 carrying M1+M3 (ib, 3.3 uA at tt); dx about 0.55 V at ff_hot keeps M1/M3 saturated} 1490 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 200 0 0 {name=M9 L=0.5 W=16 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 170 0 1 {name=l33 sig_type=std_logic lab=dx}
 C {lab_pin.sym} 1420 230 0 1 {name=l34 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 1380 200 0 0 {name=l35 sig_type=std_logic lab=dx}
-C {lab_pin.sym} 1420 200 0 1 {name=l36 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 200 0 1 {name=l36 sig_type=std_logic lab=vsub}
 T {M9: self-biased cascode, twice M11: d1 sits at f, so M8 and M10 see equal V_DS (1:1.5 exact)} 1490 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 400 0 0 {name=M10 L=3 W=1 nf=1 mult=7 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 370 0 1 {name=l37 sig_type=std_logic lab=f}
 C {lab_pin.sym} 1420 430 0 1 {name=l38 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1380 400 0 0 {name=l39 sig_type=std_logic lab=dx}
-C {lab_pin.sym} 1420 400 0 1 {name=l40 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 400 0 1 {name=l40 sig_type=std_logic lab=vsub}
 T {M10: mirror output, 7 units = 1.75 x (M1+M3): c = 0.75 leaves 0.75 x ib (2.4 uA at tt) for the replica at balance; c = 0.5 gave a CM loop of 38 deg (replica pole too low)} 1490 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 600 0 0 {name=M11 L=0.5 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 570 0 1 {name=l41 sig_type=std_logic lab=vpo}
 C {lab_pin.sym} 1420 630 0 1 {name=l42 sig_type=std_logic lab=f}
 C {lab_pin.sym} 1380 600 0 0 {name=l43 sig_type=std_logic lab=dx}
-C {lab_pin.sym} 1420 600 0 1 {name=l44 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 600 0 1 {name=l44 sig_type=std_logic lab=vsub}
 T {M11: cascode holding f at 0.12..0.19 V, far below ta, so M2/M4 stay saturated wherever vpo sits (first cut: vpo 0.79 V at ff_hot left them in triode)} 1490 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 0 0 0 {name=M12 L=1.5 W=0.5 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2220 -30 0 1 {name=l45 sig_type=std_logic lab=vdd}

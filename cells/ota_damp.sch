@@ -19,6 +19,7 @@ T {      and INTO outn. G = output current per side / half the differential inpu
 T {Inputs and outputs near 0.5 V common mode.} -100 -160 0 0 0.3 0.3 {}
 C {iopin.sym} -100 -60 0 0 {name=p1 lab=vdd}
 C {iopin.sym} 0 -60 0 0 {name=p2 lab=vss}
+C {iopin.sym} 50 -60 0 0 {name=p10 lab=vsub}
 C {ipin.sym} 100 -60 0 0 {name=p3 lab=inp}
 C {ipin.sym} 200 -60 0 0 {name=p4 lab=inn}
 C {opin.sym} 300 -60 0 0 {name=p5 lab=outp}
@@ -96,13 +97,13 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 560 0 0 {name=MQD L=1 W=0.75 nf=1 mult=2 
 C {lab_pin.sym} 920 530 0 1 {name=l144 sig_type=std_logic lab=sqd}
 C {lab_pin.sym} 920 590 0 1 {name=l145 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 880 560 0 0 {name=l146 sig_type=std_logic lab=sqd}
-C {lab_pin.sym} 920 560 0 1 {name=l147 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 560 0 1 {name=l147 sig_type=std_logic lab=vsub}
 T {MQD: squarer sum diode (about 0.65 uA); short L keeps sqd fast; sqd also biases the PMOS cascodes} 880 605 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 740 0 0 {name=MQM L=1 W=0.75 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 710 0 1 {name=l148 sig_type=std_logic lab=gsq}
 C {lab_pin.sym} 20 770 0 1 {name=l149 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 740 0 0 {name=l150 sig_type=std_logic lab=sqd}
-C {lab_pin.sym} 20 740 0 1 {name=l151 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 740 0 1 {name=l151 sig_type=std_logic lab=vsub}
 T {MQM: x2 copy of the squarer sum into MPD: twice the current, a faster gsq node} -20 785 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 740 0 0 {name=MPD L=0.5 W=1.25 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 710 0 1 {name=l152 sig_type=std_logic lab=vdd}
@@ -114,43 +115,43 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 740 0 0 {name=MN1 L=1.75 W=0.75 nf=1 mult
 C {lab_pin.sym} 620 710 0 1 {name=l156 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 620 770 0 1 {name=l157 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 580 740 0 0 {name=l158 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 620 740 0 1 {name=l159 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 740 0 1 {name=l159 sig_type=std_logic lab=vsub}
 T {MN1: mirror diode, inp side: 20 units, 26 um^2; g_m/C_gg of the mirror sets the designed lag, 0.026 rad at 1 MHz with the cascode node} 580 785 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 740 0 0 {name=MN2 L=1.75 W=0.75 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 710 0 1 {name=l160 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 920 770 0 1 {name=l161 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 880 740 0 0 {name=l162 sig_type=std_logic lab=d2}
-C {lab_pin.sym} 920 740 0 1 {name=l163 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 740 0 1 {name=l163 sig_type=std_logic lab=vsub}
 T {MN2: mirror diode, inn side} 880 785 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 920 0 0 {name=MO1 L=1.75 W=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 890 0 1 {name=l164 sig_type=std_logic lab=on1}
 C {lab_pin.sym} 20 950 0 1 {name=l165 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 920 0 0 {name=l166 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 20 920 0 1 {name=l167 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 920 0 1 {name=l167 sig_type=std_logic lab=vsub}
 T {MO1: output mirror to outp: 1/20 of the diode: gm3 = G/20 (Q-hat = 20)} -20 965 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 920 0 0 {name=MO2 L=1.75 W=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 890 0 1 {name=l168 sig_type=std_logic lab=on2}
 C {lab_pin.sym} 320 950 0 1 {name=l169 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 920 0 0 {name=l170 sig_type=std_logic lab=d2}
-C {lab_pin.sym} 320 920 0 1 {name=l171 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 920 0 1 {name=l171 sig_type=std_logic lab=vsub}
 T {MO2: output mirror to outn} 280 965 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 920 0 0 {name=MK1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 890 0 1 {name=l172 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 620 950 0 1 {name=l173 sig_type=std_logic lab=on1}
 C {lab_pin.sym} 580 920 0 0 {name=l174 sig_type=std_logic lab=vnc}
-C {lab_pin.sym} 620 920 0 1 {name=l175 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 920 0 1 {name=l175 sig_type=std_logic lab=vsub}
 T {MK1: NMOS cascode, 1 units: R_out; W/L 4 per unit for a low V_GS, so that vnc can stay low for the followers and MO1 keeps V_DS near 0.2 V} 580 965 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 920 0 0 {name=MK2 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 890 0 1 {name=l176 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 920 950 0 1 {name=l177 sig_type=std_logic lab=on2}
 C {lab_pin.sym} 880 920 0 0 {name=l178 sig_type=std_logic lab=vnc}
-C {lab_pin.sym} 920 920 0 1 {name=l179 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 920 0 1 {name=l179 sig_type=std_logic lab=vsub}
 T {MK2: NMOS cascode, outn} 880 965 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1100 0 0 {name=MFD L=3 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1070 0 1 {name=l180 sig_type=std_logic lab=vnc}
 C {lab_pin.sym} 20 1130 0 1 {name=l181 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 1100 0 0 {name=l182 sig_type=std_logic lab=vnc}
-C {lab_pin.sym} 20 1100 0 1 {name=l183 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1100 0 1 {name=l183 sig_type=std_logic lab=vsub}
 T {MFD: vnc diode: both followers' drain currents (about 2.6 uA), no extra current; L balances MO's V_DS against the followers' at ff_hot} -20 1145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1100 0 0 {name=MS1 L=1.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 1070 0 1 {name=l184 sig_type=std_logic lab=vdd}
@@ -180,19 +181,19 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1280 0 0 {name=MR1 L=1.75 W=0.75 nf=1 mul
 C {lab_pin.sym} 320 1250 0 1 {name=l200 sig_type=std_logic lab=rn}
 C {lab_pin.sym} 320 1310 0 1 {name=l201 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 1280 0 0 {name=l202 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 320 1280 0 1 {name=l203 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 1280 0 1 {name=l203 sig_type=std_logic lab=vsub}
 T {MR1: replica sink, one unit from each diode: I_T/20 = 0.65 uA, follows the CM current only} 280 1325 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1280 0 0 {name=MR2 L=1.75 W=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 1250 0 1 {name=l204 sig_type=std_logic lab=rn}
 C {lab_pin.sym} 620 1310 0 1 {name=l205 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 580 1280 0 0 {name=l206 sig_type=std_logic lab=d2}
-C {lab_pin.sym} 620 1280 0 1 {name=l207 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 1280 0 1 {name=l207 sig_type=std_logic lab=vsub}
 T {MR2: replica sink, inn side} 580 1325 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 1280 0 0 {name=MRK L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 1250 0 1 {name=l208 sig_type=std_logic lab=vpr}
 C {lab_pin.sym} 920 1310 0 1 {name=l209 sig_type=std_logic lab=rn}
 C {lab_pin.sym} 880 1280 0 0 {name=l210 sig_type=std_logic lab=vnc}
-C {lab_pin.sym} 920 1280 0 1 {name=l211 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 1280 0 1 {name=l211 sig_type=std_logic lab=vsub}
 T {MRK: replica NMOS cascode: one MK unit, so MR1/MR2 see the V_DS of MO} 880 1325 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1460 0 0 {name=MRP L=1.5 W=0.5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1430 0 1 {name=l212 sig_type=std_logic lab=vdd}

@@ -35,7 +35,7 @@ xc d vcg a vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=0.5 nf=1 ad=0.145 as=0.145 pd
 
 * one integrator's CM loop, broken at vpo; vddc feeds the cmfb alone (its current is measured there)
 .subckt cml vdd vddc vcm vdmy vcas r=800
-xc vddc 0 outp outn vcm vpoc ib cmfb
+xc vddc 0 0 outp outn vcm vpoc ib cmfb
 iib ib 0 {ibias}
 lbrk vpoc vpos 1g
 cbrk vpos tst 1
@@ -66,7 +66,7 @@ vo vo vcm dc 0
 vd dd 0 dc 0 sin(0 0.15 1meg)
 edp op vo dd 0 0.5
 edn on vo dd 0 -0.5
-xd vdd 0 op on vcm vpod ibd cmfb
+xd vdd 0 0 op on vcm vpod ibd cmfb
 iibd ibd 0 {ibias}
 xdd1 vdmy vpod vdd vcas src20
 xdd2 vdmy vpod vdd vcas src20

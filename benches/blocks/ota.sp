@@ -37,11 +37,11 @@ Bn inn 0 V=v(cm)-v(vd)/2
 Iib1 ib1 0 {i0}
 Vo1p o1p 0 {vocm}
 Vo1n o1n 0 {vocm}
-X1 vdd1 0 inp inn o1p o1n ib1 vpr1 vpr1 ota
+X1 vdd1 0 0 inp inn o1p o1n ib1 vpr1 vpr1 ota
 
 * X2: ota into 10 pF per output; a large inductor holds each output's DC at vocm and is open at 1 MHz
 Iib2 ib2 0 {i0}
-X2 vdd 0 inp inn o2p o2n ib2 vpr2 vpr2 ota
+X2 vdd 0 0 inp inn o2p o2n ib2 vpr2 vpr2 ota
 C2p o2p 0 10p
 C2n o2n 0 10p
 L2p o2p h2 10k
@@ -52,27 +52,27 @@ Vh2 h2 0 {vocm}
 Iib3 ib3 0 {i0}
 Vo3p o3p 0 {vocm}
 Vo3n o3n 0 {vocm}
-X3 vdd3 0 inp inn o3p o3n ib3 vpr3 vpr3 ota_damp
+X3 vdd3 0 0 inp inn o3p o3n ib3 vpr3 vpr3 ota_damp
 
 * X4: output resistance (inputs at the common mode, AC 1 V on outp)
 Iib4 ib4 0 {i0}
 Vo4p o4p 0 dc {vocm} ac 1
 Vo4n o4n 0 {vocm}
-X4 vdd 0 cm cm o4p o4n ib4 vpr4 vpr4 ota
+X4 vdd 0 0 cm cm o4p o4n ib4 vpr4 vpr4 ota
 
 * X5: vpo driven at V(vpr) + AC 1 V (no DC current through Vpo5): d(I_out)/d(vpo) and C at vpo
 Iib5 ib5 0 {i0}
 Vo5p o5p 0 {vocm}
 Vo5n o5n 0 {vocm}
 Vpo5 vpo5 vpr5 dc 0 ac 1
-X5 vdd 0 cm cm o5p o5n ib5 vpo5 vpr5 ota
+X5 vdd 0 0 cm cm o5p o5n ib5 vpo5 vpr5 ota
 
 * X6: input capacitance, AC 1 V on inp only
 Iib6 ib6 0 {i0}
 Vi6p i6p 0 dc {vcm} ac 1
 Vo6p o6p 0 {vocm}
 Vo6n o6n 0 {vocm}
-X6 vdd 0 i6p cm o6p o6n ib6 vpr6 vpr6 ota
+X6 vdd 0 0 i6p cm o6p o6n ib6 vpr6 vpr6 ota
 
 * plain pair of the same input devices: ideal tail equal to X1's quiescent tail, drains held near the
 * mirror diodes' voltage; the reference for gerr_plain_pct
