@@ -28,7 +28,7 @@ def ring(f0=1.23e6, q=7.0, amp=0.02, final=0.0, t_end=12e-6, n=24000, sign=1):
     return t, final + sign * amp * np.exp(-alpha * t) * np.sin(wd * t)
 
 
-# ---- ringdown ----
+# ringdown
 
 def test_ringdown_known_answer():
     t, v = ring()
@@ -68,7 +68,7 @@ def test_ringdown_refuses_bad_input():
         measure.ringdown(t[:5], v[:5], 0, t[-1])
 
 
-# ---- THD ----
+# THD
 
 def test_thd_known_answer():
     t = np.linspace(0, 20e-6, 20001)
@@ -94,7 +94,7 @@ def test_thd_refuses_short_record():
         measure.thd(t, np.sin(2 * math.pi * 1e6 * t), 1e6, 10)
 
 
-# ---- worst-of ----
+# worst-of
 
 @pytest.mark.parametrize("values", [[1.0, -3.0, 2.0], [-3.0, 2.0, 1.0], [2.0, 1.0, -3.0]])
 def test_worst_picks_largest_magnitude_in_any_order(values):
@@ -113,7 +113,7 @@ def test_worst_refuses_empty_or_nan():
         measure.worst([1.0, float("nan")])
 
 
-# ---- files and the post script ----
+# files and the post script
 
 def write(path, header, rows):
     path.write_text(" ".join(header) + "\n" + "\n".join(" ".join(f"{x:.9e}" for x in row) for row in rows) + "\n")
@@ -166,7 +166,7 @@ def test_post_offset_worse_of_both_orders(tmp_path):
         assert figures(done.stdout)["offset_mv"] == pytest.approx(worst, rel=1e-6)
 
 
-@pytest.mark.parametrize("kind", ["ring", "thd", "offset", "noise"])
+@pytest.mark.parametrize("kind", ["ring", "thd", "offset", "noise", "im3"])
 def test_post_fails_on_missing_input(tmp_path, kind):
     done = run_post(kind, tmp_path)
     assert done.returncode != 0
@@ -174,16 +174,82 @@ def test_post_fails_on_missing_input(tmp_path, kind):
 
 
 def test_post_fails_on_garbled_noise(tmp_path):
+    f = np.logspace(4, 7, 301)
+    write(tmp_path / "spectrum.dat", ["frequency", "onoise_spectrum"], np.column_stack([f, 20e-9 + 0 * f]))
     (tmp_path / "noise.raw").write_text("Variables:\n\t0\tv(onoise_total)\tvoltage\nValues:\n 0\tgarbage\n")
+    assert run_post("noise", tmp_path).returncode != 0
+    (tmp_path / "noise.raw").write_text("Variables:\n\t0\tv(onoise_total)\tvoltage\nValues:\n 0\t1.2e-5\n")
+    (tmp_path / "spectrum.dat").write_text("frequency onoise_spectrum\n1e4 2e-8\n2e4 nan\n")
     assert run_post("noise", tmp_path).returncode != 0
 
 
-# ---- the ngspice control snippets, on ideal circuits with known answers ----
+def test_post_noise_refuses_totals_that_disagree(tmp_path):
+    f = np.logspace(4, 7, 3001)
+    write(tmp_path / "spectrum.dat", ["frequency", "onoise_spectrum"], np.column_stack([f, 20e-9 + 0 * f]))
+    fine = 20e-9 * math.sqrt(1e7 - 1e4)
+    for total, ok in ((fine * 1.003, True), (fine * 1.05, False)):
+        (tmp_path / "noise.raw").write_text(f"Variables:\n\t0\tv(onoise_total)\tvoltage\nValues:\n 0\t{total}\n")
+        done = run_post("noise", tmp_path)
+        assert (done.returncode == 0) == ok, done.stderr
+    assert figures(done.stdout) == {} and "differ" in done.stderr
+
+
+# im3
+
+def two_tones(t, a_low=0.075, a_high=0.075, p_low=75e-6, p_high=23.7e-6):
+    w = 2 * math.pi
+    return (a_low * np.sin(w * 0.98e6 * t) + a_high * np.sin(w * 1.02e6 * t + 0.4)
+            + p_low * np.sin(w * 0.94e6 * t + 1.1) + p_high * np.cos(w * 1.06e6 * t))
+
+
+def test_im3_known_answer_either_side_and_tone_order():
+    t = np.linspace(0, 100e-6, 200001)
+    for p_low, p_high in ((75e-6, 23.7e-6), (23.7e-6, 75e-6)):
+        v = two_tones(t, p_low=p_low, p_high=p_high)
+        for f1, f2 in ((0.98e6, 1.02e6), (1.02e6, 0.98e6)):
+            dbc, pp = measure.im3(t, v, f1, f2, 50e-6)
+            assert dbc == pytest.approx(-60.0, abs=0.01)
+            assert pp == pytest.approx(0.30, rel=1e-2)
+    # -40 dBc is not -46 or -34: a factor of 2 in the product shows
+    v = two_tones(t, p_low=750e-6, p_high=0)
+    assert measure.im3(t, v, 0.98e6, 1.02e6, 50e-6)[0] == pytest.approx(-40.0, abs=0.01)
+    # unequal tones: the product is taken against their mean
+    v = two_tones(t, a_low=0.1, a_high=0.05, p_low=75e-6, p_high=0)
+    assert measure.im3(t, v, 0.98e6, 1.02e6, 50e-6)[0] == pytest.approx(20 * math.log10(75e-6 / 0.075), abs=0.01)
+
+
+def test_im3_refuses_bad_windows_and_input():
+    t = np.linspace(0, 100e-6, 200001)
+    v = two_tones(t)
+    with pytest.raises(measure.MeasureError):
+        measure.im3(t, v, 0.98e6, 1.02e6, 47e-6)  # no whole number of periods
+    with pytest.raises(measure.MeasureError):
+        measure.im3(t[:1000], v[:1000], 0.98e6, 1.02e6, 50e-6)  # record too short
+    with pytest.raises(measure.MeasureError):
+        measure.im3(t, v, 1e6, 1e6, 50e-6)
+    bad = v.copy()
+    bad[5] = np.inf
+    with pytest.raises(measure.MeasureError):
+        measure.im3(t, bad, 0.98e6, 1.02e6, 50e-6)
+
+
+def test_post_im3_known_and_garbled(tmp_path):
+    t = np.linspace(0, 100e-6, 20001)
+    write(tmp_path / "two.dat", ["time", "vbp"], np.column_stack([t, two_tones(t, p_low=0, p_high=237e-6)]))
+    done = run_post("im3", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["im3_dbc"] == pytest.approx(-50.0, abs=0.05)
+    (tmp_path / "two.dat").write_text("time vbp\n0 0.1\n1e-6 zz\n")
+    assert run_post("im3", tmp_path).returncode != 0
+
+
+# the ngspice control snippets, on ideal circuits with known answers
 
 def ngspice(case, folder):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed: the snippets cannot be tested")
-    for name in ("rlc_ac.sp", "rlc_q.sp", "rlc_ring.sp", "loopgain_known.sp"):
+    for name in ("rlc_ac.sp", "rlc_q.sp", "rlc_ring.sp", "loopgain_known.sp", "loopgain_flipped.sp",
+                 "rc_noise.sp"):
         text = (CASES / name).read_text().replace("../../benches/lib/", str(ROOT / "benches" / "lib") + "/")
         (folder / name).write_text(text)
     done = subprocess.run(["ngspice", "-b", case], cwd=folder, capture_output=True, text=True, timeout=120)
@@ -212,6 +278,38 @@ def test_loopgain_known_loop(tmp_path):
     got = ngspice("loopgain_known.sp", tmp_path)
     assert got["ugf_hz"] == pytest.approx(0.9576e6, rel=1e-2)
     assert got["pm_deg"] == pytest.approx(73.3, abs=0.5)
+
+
+def test_loopgain_wrong_sign_fails(tmp_path):
+    got = ngspice("loopgain_flipped.sp", tmp_path)
+    # the same magnitude as the known loop, so the crossing exists; only the sign is wrong
+    assert got["ugf_hz"] == pytest.approx(0.9576e6, rel=1e-2)
+    assert got["pm_deg"] == -1000
+
+
+def test_noise_of_an_rc(tmp_path):
+    ngspice("rc_noise.sp", tmp_path)
+    done = run_post("noise", tmp_path)
+    assert done.returncode == 0, done.stderr
+    got = figures(done.stdout)
+    k, temp, r, c = 1.380649e-23, 300.15, 1e4, 1e-11
+    fc = 1 / (2 * math.pi * r * c)
+    known = math.sqrt(4 * k * temp * r * fc * (math.atan(1e7 / fc) - math.atan(1e4 / fc)))
+    assert got["vn_uvrms"] == pytest.approx(known * 1e6, rel=2e-3)
+    assert got["vn_flicker_uvrms"] == pytest.approx(0.0, abs=1e-3)
+    assert got["share_bench_pct"] == pytest.approx(100, rel=1e-2)
+
+
+def test_noise_integral_known_answer():
+    f = np.logspace(4, 7, 3001)
+    white = np.full_like(f, 20e-9)
+    assert measure.integrated_noise(f, white) == pytest.approx(20e-9 * math.sqrt(1e7 - 1e4), rel=1e-9)
+    pink = 20e-9 * np.sqrt(1e6 / f)
+    assert measure.integrated_noise(f, pink) == pytest.approx(20e-9 * math.sqrt(1e6 * math.log(1e3)), rel=1e-4)
+    with pytest.raises(measure.MeasureError):
+        measure.integrated_noise(f, -white)
+    with pytest.raises(measure.MeasureError):
+        measure.integrated_noise(f[::-1], white)
 
 
 def test_ringdown_on_a_simulated_rlc(tmp_path):

@@ -141,3 +141,50 @@ def worst(values, key=abs):
     if not all(isinstance(x, (int, float)) and math.isfinite(x) for x in values):
         raise MeasureError(f"a value is not a finite number: {values}")
     return max(values, key=key)
+
+
+def tones(t, v, freqs, span):
+    """Amplitudes of the given frequencies over the last `span` seconds, which must hold a whole number of
+    periods of each; a DFT of a uniformly resampled copy, so the tones do not leak into one another."""
+    t, v = _check(t, v, 16)
+    freqs = [float(f) for f in freqs]
+    if span <= 0 or not freqs or min(freqs) <= 0:
+        raise MeasureError("needs positive frequencies and a positive span")
+    for f in freqs:
+        cycles = f * span
+        if abs(cycles - round(cycles)) > 1e-6 * max(1.0, cycles):
+            raise MeasureError(f"{span * 1e6:.3f} us is no whole number of periods of {f:.6g} Hz")
+    begin = t[-1] - span
+    if begin < t[0] - 1e-15:
+        raise MeasureError("the record is shorter than the span asked for")
+    n = int(math.ceil(64 * max(freqs) * span))
+    grid = begin + np.arange(n) * span / n
+    u = np.interp(grid, t, v)
+    return np.array([abs(2 / n * np.sum(u * np.exp(-2j * math.pi * f * (grid - begin)))) for f in freqs]), \
+        float(np.max(u) - np.min(u))
+
+
+def im3(t, v, f1, f2, span):
+    """Third-order intermodulation of two tones f1 and f2 in dBc: the larger of the products at 2 f1 - f2 and
+    2 f2 - f1 against the mean amplitude of the two tones; and the envelope's peak-to-peak swing."""
+    if not 0 < f1 != f2 > 0 or 2 * min(f1, f2) <= max(f1, f2):
+        raise MeasureError("needs two distinct tones close enough for both products to be positive")
+    low, high = sorted((f1, f2))
+    amps, pp = tones(t, v, [low, high, 2 * low - high, 2 * high - low], span)
+    carrier = (amps[0] + amps[1]) / 2
+    if carrier <= 0:
+        raise MeasureError("no tones")
+    product = worst([float(amps[2]), float(amps[3])])
+    if product <= 0:
+        raise MeasureError("no intermodulation at all: the record is not a circuit's")
+    return 20 * math.log10(product / carrier), pp
+
+
+def integrated_noise(f, density):
+    """RMS noise from a spectral density in V/sqrt(Hz) against frequency: the trapezoid rule on the density
+    squared, which the sweep's grid must make fine enough."""
+    f, density = _check(f, density, 10)
+    if np.any(density < 0) or f[0] <= 0:
+        raise MeasureError("a negative density or a frequency not above zero")
+    power = density ** 2
+    return math.sqrt(float(np.sum((power[1:] + power[:-1]) / 2 * np.diff(f))))

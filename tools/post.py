@@ -1,6 +1,6 @@
 """Post scripts of ardentbiquad's benches: read what a deck wrote in its run folder, print 'name = value'.
 
-Usage: python3 tools/post.py KIND [FOLDER]      KIND: ring, thd, offset, noise
+Usage: python3 tools/post.py KIND [FOLDER]      KIND: ring, thd, offset, noise, im3
 FOLDER defaults to $SIGNOFF_DIR (signoff sets it). Any missing or garbled input exits non-zero.
 """
 
@@ -50,28 +50,79 @@ def offset(folder):
 
 
 def noise(folder):
-    """noise: integrated output noise and its flicker and thermal parts, from the noise2 plot in ASCII raw form."""
-    path = folder / "noise.raw"
+    """noise: output noise integrated from its spectral density (spectrum.dat) on the deck's fine grid; the
+    flicker part and each group of devices' share from ngspice's own integral on a coarser grid (noise.raw),
+    which must agree with the fine one within 1%."""
+    spectrum = measure.read_wrdata(folder / "spectrum.dat", ["frequency", "onoise_spectrum"])
+    total = measure.integrated_noise(spectrum["frequency"], spectrum["onoise_spectrum"])
+    table = read_noise_totals(folder / "noise.raw")
+    if "onoise_total" not in table:
+        raise measure.MeasureError("noise.raw: no onoise_total")
+    if abs(table["onoise_total"] / total - 1) > 0.01:
+        raise measure.MeasureError(f"the coarse integral {table['onoise_total']:.4g} V and the fine one {total:.4g} V "
+                                   "differ by more than 1%")
+    flicker = math.sqrt(sum(v * v for k, v in table.items() if k.startswith("onoise_total") and k.endswith("1overf")))
+    if not flicker < total:
+        raise measure.MeasureError(f"noise.raw: flicker {flicker} not below the total {total}")
+    figures = {"vn_uvrms": total * 1e6, "vn_flicker_uvrms": flicker * 1e6,
+               "vn_thermal_uvrms": math.sqrt(total ** 2 - flicker ** 2) * 1e6}
+    for group, power in noise_groups(table).items():
+        figures[f"share_{group}_pct"] = round(100 * power / table["onoise_total"] ** 2, 3)
+    return figures
+
+
+def read_noise_totals(path):
+    """The integrated-noise plot of an ngspice ASCII raw file: {name: volts}, names without v()."""
     if not path.is_file():
-        raise measure.MeasureError("noise.raw: no such file")
+        raise measure.MeasureError(f"{path.name}: no such file")
     text = path.read_text()
     names = [re.sub(r"^v\((.*)\)$", r"\1", name)
              for name in re.findall(r"(?m)^\s+\d+\s+(\S+)\s+\S+", text.split("Values:")[0])]
     values = text.split("Values:")[-1].split()
     if not names or len(values) != len(names) + 1:
-        raise measure.MeasureError(f"noise.raw: {len(names)} names but {len(values) - 1} values")
-    table = dict(zip(names, map(float, values[1:])))
-    if "onoise_total" not in table:
-        raise measure.MeasureError("noise.raw: no onoise_total")
-    total = table["onoise_total"]
-    flicker = math.sqrt(sum(v * v for k, v in table.items() if k.startswith("onoise_total") and k.endswith("1overf")))
-    if not (math.isfinite(total) and total > 0 and flicker < total):
-        raise measure.MeasureError(f"noise.raw: total {total}, flicker {flicker}")
-    return {"vn_uvrms": total * 1e6, "vn_flicker_uvrms": flicker * 1e6,
-            "vn_thermal_uvrms": math.sqrt(total ** 2 - flicker ** 2) * 1e6}
+        raise measure.MeasureError(f"{path.name}: {len(names)} names but {len(values) - 1} values")
+    table = {name: float(value) for name, value in zip(names, values[1:]) if name.startswith("onoise")}
+    if not all(math.isfinite(v) and v >= 0 for v in table.values()):
+        raise measure.MeasureError(f"{path.name}: a noise total is negative or not finite")
+    return table
 
 
-KINDS = {"ring": ring, "thd": thd, "offset": offset, "noise": noise}
+def noise_groups(table):
+    """Noise power of each group of devices, from each device's whole contribution: the followers, the bias,
+    the cmfbs, the OTAs' nmos and pmos, the other devices of the IP (MP, R_par) and the bench's resistors."""
+    groups = {}
+    for name, value in table.items():
+        mos = re.match(r"^onoise_total\.m\.(.+\.msky130\w+)$", name)
+        res = re.match(r"^onoise_total_r\.(.+\.r(?:body|head))$", name)
+        if mos or res:
+            path = (mos or res).group(1)
+            if ".xsf" in path:
+                group = "followers"
+            elif ".xbias." in path:
+                group = "bias"
+            elif ".xcmfb." in path:
+                group = "cmfb"
+            elif mos and re.search(r"\.x(ota|gi|g3)\.", path):
+                group = "ota_nmos" if "nfet" in path.rsplit(".", 1)[-1] else "ota_pmos"
+            else:
+                group = "other"
+        elif re.match(r"^onoise_total_r\w+$", name) and not name.endswith(("_thermal", "_1overf")):
+            group = "bench"
+        else:
+            continue
+        groups[group] = groups.get(group, 0.0) + value * value
+    return groups
+
+
+def im3(folder):
+    """im3: intermodulation of the two tones at f0 - 20 kHz and f0 + 20 kHz over the last 50 us (a whole number
+    of periods of every tone and product), and the envelope's swing."""
+    data = measure.read_wrdata(folder / "two.dat", ["time", "vbp"])
+    dbc, pp = measure.im3(data["time"], data["vbp"], 0.98e6, 1.02e6, 50e-6)
+    return {"im3_dbc": dbc, "vbp_mvpp": pp * 1e3}
+
+
+KINDS = {"ring": ring, "thd": thd, "offset": offset, "noise": noise, "im3": im3}
 
 
 def main(argv):

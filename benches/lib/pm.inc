@@ -1,15 +1,15 @@
-* pm.inc - control snippet: unity-gain frequency and phase margin of a loop gain T in the current AC plot.
-* In: vector m_t, complex T (> 0 at low frequency for negative feedback).
-* Out: m_ugf (Hz, the last frequency where |T| falls through 1; -1 if it never does) and m_pm (degrees,
-* 180 + the continuous phase of T, the worse of the first and the last such crossing; -1000 if none).
+* unity-gain frequency and phase margin of the loop gain m_t in the current ac plot
+* m_t is positive at low frequency for negative feedback; a loop of the wrong sign, or one with no crossing,
+* leaves m_pm at -1000
 let m_tdb = db(m_t)
 let m_tph = cph(m_t) * 180 / pi
 let m_ugf = -1
 let m_ugf1 = -1
 let m_pm = -1000
+let m_tlow = real(m_t[0])
 meas ac m_ugf1 when m_tdb=0 fall=1
 meas ac m_ugf when m_tdb=0 fall=last
-if m_ugf > 0 and m_ugf1 > 0
+if m_ugf > 0 and m_ugf1 > 0 and m_tlow > 0
   meas ac m_ph1 find m_tph at=m_ugf1
   meas ac m_ph2 find m_tph at=m_ugf
   let m_pm = 180 + m_ph1
