@@ -29,11 +29,7 @@ set s_fhi = "$&m_f0"
 set s_lo = 0.4
 set s_hi = 1.4
 .include lib/search_f0.inc
-let m_err = abs($s_f0 - 1e6) / 1e6 * 100
-if $s_f0 < 0
-  let m_err = 100
-end
-set s_err = "$&m_err"
+.include lib/vc_window.inc
 * Q at V_P = vdd at both ends of the window and at the tuned V_C; the largest. A missing peak (-1) is a
 * failure of the row, printed as 1000.
 alterparam vp_set = $s_vdd
@@ -56,7 +52,7 @@ let m_flo = $s_flo / 1e6
 let m_fhi = $s_fhi / 1e6
 echo "f0_lo_mhz = $&m_flo"
 echo "f0_hi_mhz = $&m_fhi"
-echo "vc_v = $s_vc"
+echo "vc_v = $s_vcp"
 echo "f0_err_pct = $s_err"
 echo "q_vpmax = $s_q"
 .endc

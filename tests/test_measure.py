@@ -248,10 +248,8 @@ def test_post_im3_known_and_garbled(tmp_path):
 def ngspice(case, folder):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed: the snippets cannot be tested")
-    for name in ("rlc_ac.sp", "rlc_q.sp", "rlc_ring.sp", "loopgain_known.sp", "loopgain_flipped.sp",
-                 "rc_noise.sp"):
-        text = (CASES / name).read_text().replace("../../benches/lib/", str(ROOT / "benches" / "lib") + "/")
-        (folder / name).write_text(text)
+    text = (CASES / case).read_text().replace("../../benches/lib/", str(ROOT / "benches" / "lib") + "/")
+    (folder / case).write_text(text)
     done = subprocess.run(["ngspice", "-b", case], cwd=folder, capture_output=True, text=True, timeout=120)
     assert done.returncode == 0, done.stdout[-2000:]
     assert not re.search(r"(?m)^Error", done.stdout), done.stdout[-2000:]
@@ -318,3 +316,13 @@ def test_ringdown_on_a_simulated_rlc(tmp_path):
     f0, q = measure.ringdown(data["time"], data["vbp"], 1.05e-6, data["time"][-1], final=0.0)
     assert f0 == pytest.approx(1.23e6, rel=3e-3)
     assert q == pytest.approx(7.0, rel=3e-2)
+
+
+def test_vc_window_prints_outside_when_no_vc_reaches(tmp_path):
+    got = ngspice("rlc_window.sp", tmp_path)
+    assert got["vc_inside"] == pytest.approx(0.8, abs=1e-3)
+    assert got["err_inside"] < 0.1
+    assert got["vc_slow"] == 1.5
+    assert got["err_slow"] == pytest.approx(30, abs=0.1)
+    assert got["vc_fast"] == 0.3
+    assert got["err_fast"] == pytest.approx(20, abs=0.1)
