@@ -166,7 +166,21 @@ def test_post_offset_worse_of_both_orders(tmp_path):
         assert figures(done.stdout)["offset_mv"] == pytest.approx(worst, rel=1e-6)
 
 
-@pytest.mark.parametrize("kind", ["ring", "thd", "offset", "noise", "im3"])
+def test_post_integ_known_answer_and_wrong_column(tmp_path):
+    t = np.linspace(0, 40e-6, 40001)
+    w = 2 * math.pi * 1e6
+    v = 0.15 * np.sin(w * t) + 0.0006 * np.sin(3 * w * t)
+    write(tmp_path / "out.dat", ["time", "vout"], np.column_stack([t, v]))
+    done = run_post("integ", tmp_path)
+    assert done.returncode == 0, done.stderr
+    got = figures(done.stdout)
+    assert got["thd_pct"] == pytest.approx(0.4, rel=1e-3)
+    assert got["vout_mvpp"] == pytest.approx(300, rel=2e-2)
+    write(tmp_path / "out.dat", ["time", "vbp"], np.column_stack([t, v]))
+    assert run_post("integ", tmp_path).returncode != 0
+
+
+@pytest.mark.parametrize("kind", ["ring", "thd", "integ", "offset", "noise", "im3"])
 def test_post_fails_on_missing_input(tmp_path, kind):
     done = run_post(kind, tmp_path)
     assert done.returncode != 0

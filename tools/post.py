@@ -1,6 +1,6 @@
 """Post scripts of ardentbiquad's benches: read what a deck wrote in its run folder, print 'name = value'.
 
-Usage: python3 tools/post.py KIND [FOLDER]      KIND: ring, thd, offset, noise, im3
+Usage: python3 tools/post.py KIND [FOLDER]      KIND: ring, thd, integ, offset, noise, im3
 FOLDER defaults to $SIGNOFF_DIR (signoff sets it). Any missing or garbled input exits non-zero.
 """
 
@@ -40,6 +40,13 @@ def thd(folder):
     data = measure.read_wrdata(folder / "tone.dat", ["time", "vbp"])
     pct, pp = measure.thd(data["time"], data["vbp"], 1e6, 10)
     return {"thd_pct": pct, "vbp_mvpp": pp * 1e3}
+
+
+def integ(folder):
+    """integ: THD to the 9th harmonic of one integrator's differential output over its last 10 periods of 1 MHz."""
+    data = measure.read_wrdata(folder / "out.dat", ["time", "vout"])
+    pct, pp = measure.thd(data["time"], data["vout"], 1e6, 10)
+    return {"thd_pct": pct, "vout_mvpp": pp * 1e3}
 
 
 def offset(folder):
@@ -122,7 +129,7 @@ def im3(folder):
     return {"im3_dbc": dbc, "vbp_mvpp": pp * 1e3}
 
 
-KINDS = {"ring": ring, "thd": thd, "offset": offset, "noise": noise, "im3": im3}
+KINDS = {"ring": ring, "thd": thd, "integ": integ, "offset": offset, "noise": noise, "im3": im3}
 
 
 def main(argv):
