@@ -8,7 +8,17 @@ NETLISTS := $(LEAVES:%=build/cells/%.spice)
 .PHONY: all netlists clean blocks
 all: netlists
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/spice/biquad_sch.spice
+
+# the mismatch rows stay on the schematic integrator once integ is drawn: a copy of biquad on a copy of
+# integ under names that are not listed cells, so the sign-off does not swap in the extracted one
+build/spice/integ_sch.spice: spice/integ.spice
+	@mkdir -p build/spice
+	sed -e 's/^\.subckt integ /.subckt integ_sch /' -e 's/^\.ends integ$$/.ends integ_sch/' $< > $@
+build/spice/biquad_sch.spice: spice/biquad.spice build/spice/integ_sch.spice
+	{ echo '.include integ_sch.spice'; sed -e '/^\.include /d' -e 's/^\(\.subckt\|\.ends\) \(biquad\|biquad_core\)\b/\1 \2_sch/' \
+	  -e 's/ biquad_core$$/ biquad_core_sch/' -e 's/ integ$$/ integ_sch/' $<; } > $@
+	@test $$(grep -c 'integ_sch$$' $@) -eq 2 || { echo "$@: expected two integ_sch instances"; exit 1; }
 
 # xschem needs a .xschem folder in HOME (CI runs with an empty HOME); undo in memory lets many runs start at once.
 # xschem comments out the top cell's .subckt and .ends lines; the copy in build/cells/ has them back,
