@@ -1,5 +1,3 @@
-# ardentbiquad build: xschem leaves -> SPICE netlists in build/cells/, then sign-off.
-# Every target runs from the project's root.
 SHELL := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := ota ota_damp cmfb bias sf
@@ -20,9 +18,8 @@ build/spice/biquad_sch.spice: spice/biquad.spice build/spice/integ_sch.spice
 	  -e 's/ biquad_core$$/ biquad_core_sch/' -e 's/ integ$$/ integ_sch/' $<; } > $@
 	@test $$(grep -c 'integ_sch$$' $@) -eq 2 || { echo "$@: expected two integ_sch instances"; exit 1; }
 
-# xschem needs a .xschem folder in HOME (CI runs with an empty HOME); undo in memory lets many runs start at once.
-# xschem comments out the top cell's .subckt and .ends lines; the copy in build/cells/ has them back,
-# without the final .end, so that decks and higher levels can include it.
+# xschem needs a .xschem folder in HOME, and undo in memory when many runs start at once; it comments out
+# the top cell's .subckt and .ends, which the copy in build/cells/ has back, without the final .end
 build/cells/%.spice: cells/%.sch
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	@mkdir -p build/xschem build/cells "$${HOME:-/tmp}/.xschem"
@@ -30,12 +27,12 @@ build/cells/%.spice: cells/%.sch
 	@grep -q '^\*\*\.subckt $* ' build/xschem/$*.spice || { echo "netlist of $* is missing or has no subcircuit"; exit 1; }
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/$*.spice > $@
 
-# The kit's models for the block benches, by process section (tt, ss, ff): one .lib line on $PDK_ROOT.
+# the kit's models for the block benches, by process section
 build/models/%.spice:
 	@mkdir -p build/models
 	echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $*" > $@
 
-# The leaves' own benches at tt (not part of the sign-off; their figures are the designers'), logs in build/blocks/.
+# the leaves' own benches at tt, outside the sign-off
 blocks: netlists build/models/tt.spice
 	@mkdir -p build/blocks
 	for b in ota cmfb bias sf; do ngspice -b benches/blocks/$$b.sp > build/blocks/$$b.log 2>&1 || exit 1; grep -E '^[a-z][a-z0-9_]* += ' build/blocks/$$b.log | sed "s/^/$$b: /"; done
@@ -43,18 +40,16 @@ blocks: netlists build/models/tt.spice
 clean:
 	rm -rf build
 
-# ---- the two commands of README.md ----
-# The main job at the typical corner: the whole circuit from a supply ramp, ringing at the published V_C, V_P.
+# the main job at tt
 .PHONY: typical test check
 typical: netlists
 	signoff sim signoff/biquad.toml nominal --corner tt
 
-# The tests: the measurement code's own tests, then the whole sign-off; prints signoff/pending and fails
-# unless the verdict is SIGNOFF PASS or SIGNOFF OPEN (all that fails is on the pending list).
+# the tests, then the whole sign-off; only SIGNOFF PASS is signed off, OPEN means all that fails is pending
 test: netlists
 	python3 -m pytest -q tests
 	@mkdir -p build
 	signoff run signoff/biquad.toml | tee build/signoff.log
-	@echo "---- signoff/pending: what is not met or not built yet ----"
+	@echo "signoff/pending: not met or not built yet"
 	@cat signoff/pending
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "sign-off failed: $$(tail -n 1 build/signoff.log)"; exit 1; }

@@ -1,9 +1,4 @@
-* cmloop - stability of both common-mode loops in the biquad (row cm_pm; design review R2, R5): each loop is
-* broken where its cmfb drives its ota's output sources (biquad_core brings both sides out, here vpocN and vpoN) by a probe
-* that keeps the DC point: a 0 V source from vpocN to vpoN and a 0 A source into vpocN. Two AC runs give
-* the loop gain (lib/loopgain.inc); the other loop stays closed. At V_P = 0, the published value and vdd,
-* and at V_C = 0.4 V, the published value and 1.4 V (review R3: stable over the whole window).
-* Prints: pm_deg (the worst phase margin of the 18 cases), ugf_mhz (at that case), pm_int1_deg, pm_int2_deg.
+* common-mode loop stability
 .include lib/fixture.spice
 xdut vdd 0 iref vc vp inp inn bpp bpn lpp lpn vcm vpoc1 vpo1 vpoc2 vpo2 biquad_core
 vip inp_s icm dc {vi_cm}

@@ -1,7 +1,4 @@
-* idd - supply current at the published operating point (row supply_current), from a transient that starts
-* at a supply ramp (an operating point could leave a loop in a false state), iref included: the bench's
-* 10 uA source hangs from the same supply source. No input signal.
-* Prints: idd_ua, the mean supply current over 40..50 us.
+* supply current
 .include lib/fixture.spice
 .param ramp=1
 xdut vdd 0 iref vc vp inp inn bpp bpn lpp lpn vcm biquad

@@ -1,6 +1,4 @@
-* qtune - Q tuning with V_C fixed at its published value: V_P for Q = 5, 10 and 20 (rows q_set_5, q_set_10,
-* q_set_20), the largest f0 move among the three (row q_f0_shift), Q at V_P = vdd (design review R1) and at
-* V_P = 0 (R5). Prints: q5, q10, q20, vp5_v, vp10_v, vp20_v, f0_shift_pct, q_vdd, q_vp0 (-1: no -3 dB edges).
+* q tuning at the published v_c
 .include lib/fixture.spice
 xdut vdd 0 iref vc vp inp inn bpp bpn lpp lpn vcm biquad
 vip inp_s icm dc {vi_cm} ac 0.5
@@ -9,7 +7,7 @@ vin inn_s icm dc {vi_cm} ac -0.5
 set num_threads=1
 .include lib/optran.inc
 .include lib/supply.inc
-* Q at V_P = vdd
+* q at v_p = vdd
 alterparam vp_set = $s_vdd
 reset
 .include lib/optran.inc
@@ -17,7 +15,7 @@ ac dec 1000 100k 10meg
 let m_h = v(bpp) - v(bpn)
 .include lib/ac_f0q.inc
 set s_qvdd = "$&m_q"
-* Q at V_P = 0: MP off, R_par alone gives the lead (design review R5: a stable, low-Q filter)
+* q at v_p = 0, r_par alone gives the lead
 alterparam vp_set = 0
 reset
 .include lib/optran.inc
@@ -25,7 +23,7 @@ ac dec 1000 100k 10meg
 let m_h = v(bpp) - v(bpn)
 .include lib/ac_f0q.inc
 set s_qvp0 = "$&m_q"
-* the three searches, each over 0..vdd
+* v_p for q = 5, 10, 20
 set s_qt = 5
 set s_lo = 0
 set s_hi = $s_vdd
@@ -47,7 +45,7 @@ set s_hi = $s_vdd
 set s_q20 = "$s_q"
 set s_f20 = "$s_f0"
 set s_v20 = "$s_vp"
-* f0 move: (largest - smallest) / the Q = 10 setting's f0; a missing f0 makes it 100 %
+* f0 move against the q = 10 setting's f0; a missing f0 makes it 100 %
 let m_fs = vector(3)
 let m_fs[0] = $s_f5
 let m_fs[1] = $s_f10

@@ -1,5 +1,4 @@
-* reach - stretch row f0_reach_2mhz: the BP peak at V_C = 1.4 V, V_P at its published value.
-* Prints: f0_max_mhz.
+* f0 at v_c = 1.4 v
 .include lib/fixture.spice
 xdut vdd 0 iref vc vp inp inn bpp bpn lpp lpn vcm biquad
 vip inp_s icm dc {vi_cm} ac 0.5

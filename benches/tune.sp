@@ -1,7 +1,4 @@
-* tune - f0 tuning: the V_C in 0.4..1.4 V that puts the BP peak at 1 MHz (rows f0_tune_err, f0_tune_vc),
-* f0 at the ends of the window (design review R3), and Q with V_P at the supply over the window (review
-* case: Q <= 40 at V_P = vdd, row q_vpmax).
-* Prints: f0_err_pct, vc_v, f0_lo_mhz (V_C = 0.4 V), f0_hi_mhz (V_C = 1.4 V), q_vpmax.
+* f0 tuning window
 .include lib/fixture.spice
 xdut vdd 0 iref vc vp inp inn bpp bpn lpp lpn vcm biquad
 vip inp_s icm dc {vi_cm} ac 0.5
@@ -10,7 +7,7 @@ vin inn_s icm dc {vi_cm} ac -0.5
 set num_threads=1
 .include lib/optran.inc
 .include lib/supply.inc
-* f0 at the ends of the window, V_P at its published value
+* f0 at the ends of the window
 alterparam vc_set = 0.4
 reset
 .include lib/optran.inc
@@ -25,13 +22,13 @@ ac dec 1000 100k 10meg
 let m_h = v(bpp) - v(bpn)
 .include lib/ac_f0q.inc
 set s_fhi = "$&m_f0"
-* the search, V_P at its published value
+* tune f0
 set s_lo = 0.4
 set s_hi = 1.4
 .include lib/search_f0.inc
 .include lib/vc_window.inc
-* Q at V_P = vdd at both ends of the window and at the tuned V_C; the largest. A missing peak (-1) is a
-* failure of the row, printed as 1000.
+* largest q at v_p = vdd, v_c at both ends and tuned
+* a missing peak counts as q = 1000
 alterparam vp_set = $s_vdd
 set s_q = 0
 foreach s_v 0.4 $s_vc 1.4

@@ -1,9 +1,4 @@
-* tuned - the whole circuit tuned at its corner (rows function_tuned_f0, function_tuned_q): V_C searched for
-* the BP peak at 1 MHz (V_P at its published value), then V_P for Q = 10, both on the AC response; then a
-* transient from a supply ramp (0 to vdd over 10 us, V_C with it), V_P held at 0 until 15 us and ramped to
-* its found value by 25 us (design review R5), a 20 mV differential step at 50 us, and the BP ring-down.
-* Prints: vc_v, vp_v (the values found), and (post, tools/post.py ring) f0_mhz, q, lp_gain (the LP node's
-* step gain, inside the followers), lp_out_gain (at the LP output, through its follower).
+* ring-down, tuned at the corner
 .include lib/fixture.spice
 xdut vdd 0 iref vc vp inp inn bpp bpn lpp lpn vcm biquad
 vip inp_s icm dc {vi_cm} ac 0.5 pwl(0 {vi_cm} 50u {vi_cm} 50.02u {vi_cm+10m})

@@ -1,9 +1,6 @@
-* ac_f0q.inc - control snippet: centre frequency and Q of a bandpass response from the current AC plot.
-* In:  vector m_h, the complex response (the caller writes: let m_h = v(bpp) - v(bpn)).
-* Out: m_f0 (Hz), the frequency of the magnitude peak, and m_q = m_f0 / (upper - lower -3 dB frequency).
-*      Both are -1 when a crossing is missing (no peak inside the sweep, or a -3 dB edge outside it).
-* The peak is located as the geometric mean of the two crossings 0.01 dB below the largest sample, which is
-* exact for a response symmetric on a log axis and needs a fine sweep (1000 points a decade or more).
+* f0 and q of the bandpass response m_h, -1 where an edge is missing
+* the peak is the geometric mean of the two crossings 0.01 dB below the largest sample, exact for a
+* response symmetric on a log axis; it needs 1000 points a decade or more
 let m_f0 = -1
 let m_q = -1
 let m_db = db(m_h)

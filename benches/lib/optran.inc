@@ -1,6 +1,6 @@
-* optran.inc - control snippet: how every analysis of the biquad finds its operating point.
-* Newton's method, gmin stepping and source stepping all fail on this circuit at some V_C (many high-gain
-* loops, the capacitors open at DC); ngspice's pseudo-transient operating point does not, once it runs long
-* enough: 300 us in 100 ns steps agreed with a transient from a supply ramp within 0.02% of supply current
-* (tt, V_C 0.85 V), where 40 us was 7% off. A reset forgets it, so each reset is followed by this snippet.
+* operating point by pseudo-transient
+* the plain operating point converges at tt by source stepping; every analysis takes this one path so
+* that all corners and v_c settle alike. Its supply current can differ by 1.4 % from a transient started
+* at a supply ramp, so idle current, offset and start-up come from a ramp. A reset forgets it: follow
+* each reset with this snippet
 optran 0 0 0 100n 300u 0

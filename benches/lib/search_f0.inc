@@ -1,9 +1,5 @@
-* search_f0.inc - control snippet: bisection of the parameter vc_set for a BP peak at 1 MHz.
-* f0 rises with V_C. The caller sets the shell variables s_lo and s_hi (the bracket, volts) and leaves every
-* other parameter as it wants it. 14 halvings take a 1 V bracket to 61 uV.
-* Out (shell variables): s_vc, the last midpoint, and s_f0, its f0 in Hz (-1 if no peak was found: such a
-* step counts as below 1 MHz, which only happens at the low end where the OTAs are starved).
-* Needs ac_f0q.inc beside it. Leaves vc_set at s_vc and the last AC plot current.
+* bisection of vc_set for a bp peak at 1 mhz, 14 steps in s_lo..s_hi
+* a step with no peak counts as below 1 mhz: that happens only at the low end, where the otas starve
 set s_vc = 0
 set s_f0 = -1
 repeat 14

@@ -1,5 +1,5 @@
-* supply.inc - control snippet: the corner's supply as the shell variable s_vdd, from an operating point
-* (decks cannot read .param values in control). Leaves an op plot current.
+* the corner's supply as s_vdd
+* control cannot read .param values
 op
 let m_vdd = v(vdd)
 set s_vdd = "$&m_vdd"

@@ -1,8 +1,5 @@
-* loopgain_known - known-answer case for benches/lib/loopgain.inc (test input, ideal elements).
-* Driver: a VCVS of gain -a0/(1 + s/w1) (a0 = 1000, pole 1 kHz by an RC, buffered) behind Ro = 10 kOhm; load: 5 pF
-* to ground at y, which is the driver's input. True loop gain (the return ratio with the load kept):
-*   T(s) = a0 / ((1 + s/w1) (1 + s Ro C)), Ro C pole at 3.18 MHz.
-* |T| = 1 at 0.9576 MHz with a phase margin of 73.3 degrees (numpy on the formula above).
+* known loop
+* T(s) = a0 / ((1 + s/w1) (1 + s Ro C)), a0 = 1000, 1 kHz and 3.18 MHz: |T| = 1 at 0.9576 MHz, 73.3 degrees
 .param lgv=0 lgi=0
 e1 a 0 y 0 -1000
 r1 a b 1meg

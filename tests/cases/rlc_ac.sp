@@ -1,7 +1,4 @@
-* rlc_ac - known-answer case for benches/lib/ac_f0q.inc and search_f0.inc (test input, ideal elements).
-* A parallel RLC fed through R from a 1 V AC source: a bandpass with f0 = 1.23 MHz and Q = 7 when
-* vc_set = 1.23, since its capacitance is scaled as 1/vc_set^2 (f0 proportional to vc_set, 1 MHz at 1.0).
-* The nodes are named as in the biquad's benches (bpp, bpn).
+* rlc bandpass, f0 = vc_set MHz, q = 7
 .param vc_set=1.23 l=10u
 .param c='1/((2*3.14159265358979*1e6*vc_set)**2*l)' r='7*sqrt(l/c)'
 vin in 0 dc 0 ac 1

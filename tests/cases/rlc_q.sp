@@ -1,5 +1,4 @@
-* rlc_q - known-answer case for benches/lib/search_q.inc (test input, ideal elements).
-* A parallel RLC at 1 MHz whose Q is 10 * vp_set (R grows with vp_set): Q = 5, 10, 20 at vp_set = 0.5, 1, 2.
+* rlc bandpass at 1 mhz, q = 10 vp_set
 .param vp_set=1 l=10u
 .param c='1/((2*3.14159265358979*1e6)**2*l)' r='10*vp_set*sqrt(l/c)'
 vin in 0 dc 0 ac 1

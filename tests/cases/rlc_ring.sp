@@ -1,5 +1,4 @@
-* rlc_ring - known-answer case for tools/measure.py ringdown (test input, ideal elements): a series RLC
-* driven by a step through R, f0 = 1.23 MHz, Q = 7; the voltage across R rings down as a bandpass does.
+* series rlc step, f0 = 1.23 MHz, q = 7
 .param f0=1.23e6 q=7 l=10u
 .param c='1/((2*3.14159265358979*f0)**2*l)' r='sqrt(l/c)/q'
 vin in 0 pwl(0 0 1u 0 1.01u 10m)
