@@ -1,11 +1,14 @@
-# ardentbiquad: design notes
+ardentbiquad: design notes
+==========================
 
 Each design failure met on the way, with its cause and its fix. Figures are from the schematic at the
 corner named, from the block benches (benches/blocks/) or the biquad benches (benches/), as each note says.
 
-## Leaf cells (first cut, block benches at tt unless said)
+Leaf cells (first cut, block benches at tt unless said)
+-------------------------------------------------------
 
-### ota, ota_damp
+ota, ota_damp
+~~~~~~~~~~~~~
 1. **G 7% low and compressed at the peak.** Cause: the NMOS output mirror devices had only 0.18 V of V_DS
    under their cascode. Fix: a higher NMOS cascode bias and a cascode of lower V_GS (wider).
 2. **THD 1.56% at 1 MHz against 0.23% at 100 kHz.** Cause: a slow node in the squarer-to-tail mirror (one
@@ -18,7 +21,8 @@ corner named, from the block benches (benches/blocks/) or the biquad benches (be
    output mirrors' headroom wanted high. Fix: a wider NMOS cascode (lower V_GS) so that vnc can drop, and
    L = 3 on the vnc diode to balance the two.
 
-### cmfb
+cmfb
+~~~~
 1. **Replica of another width: vpo 66 mV off.** Cause: SKY130's threshold depends on W, so a W = 0.86 replica
    does not track a W = 4 source at equal current density. Fix: the replica is made of the source's own unit.
 2. **Plain replica diode against a cascoded source: vpo 40..66 mV off.** Cause: channel-length modulation
@@ -31,7 +35,8 @@ corner named, from the block benches (benches/blocks/) or the biquad benches (be
    the same V_DS.
 6. **Dense mirror units put dx at 0.67 V at ff_hot (M1/M3 nearly in triode).** Fix: 4 : 6 units of W1 L3.
 
-### bias, sf
+bias, sf
+~~~~~~~~
 1. **V_C amplifier out of range (V_0 about -0.2 V, loop gain about 5).** Cause: an LVT PMOS input pair could
    not let the amplifier's output reach vs + V_GS(M24). Fix: a regular-V_T PMOS pair lifts the tail node.
 2. **Mirror ratios 6..10% off.** Cause: devices of different widths fall in different model bins. Fix: one
@@ -41,7 +46,8 @@ corner named, from the block benches (benches/blocks/) or the biquad benches (be
 4. **The min selector pulled vcm down 35 mV at ss_cold.** Cause: the selector in moderate inversion let the
    replica side take 14% of the current. Fix: a 4x wider selector and the replica drop cut to 0.25 V.
 
-## Integration into the biquad (biquad benches, tt)
+Integration into the biquad (biquad benches, tt)
+------------------------------------------------
 
 1. **The cmfb's replica did not match the ota's output sources: vpo would have needed about 0.56 V more.**
    Cause: the cmfb was designed against a stand-in output stage (pfet_01v8 W1 L2 with a self-cascode); the
@@ -70,12 +76,14 @@ corner named, from the block benches (benches/blocks/) or the biquad benches (be
    MP's lead G*r falls with G while the OTA's lag does not, and it is smallest where MP is strongest (V_P =
    vdd = 1.98 V, fast and cold). Three attempts, each run on tune at ss_cold and at the ff, -20 C, 1.98 V
    crossing (the row q_vpmax, at most 40, holds at the three CI corners since attempt 2):
+
    - attempt 1, MP W 16 -> 15 um: ss_cold 45.9 -> 39.5;
    - attempt 2, W 14.5 um (kept): ss_cold 38.4, tt 32.4, ff_hot 26.7; crossing ff -20 C 1.98 V 41.0, ff -20 C
      1.62 V 40.4; Q = 20 still reached at tt (Q = 22.6 at V_P = vdd);
    - attempt 3, a 204 Ohm res_generic_po in series with an MP of twice the width, which puts a floor under r:
      crossing 36.7, ss_cold 34.1, tt 31.5, but Q = 10 moved down to V_P = 0.82 V, where MP's overdrive is
      small, and mc at ss_cold fell to Q 7.50..9.26 (6 of 30 samples below 8; review R9). Reverted.
+
    The crossing stays on the pending list with its best figure in the kept design (41.0). A way out that
    keeps R9 is a smaller spread of the OTA's lag, or a V_P that tracks V_C (the later tuning loop).
 6. **A transient bench lost its input common-mode offset.** Cause: nominal's and tuned's step sources started
