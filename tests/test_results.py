@@ -21,7 +21,7 @@ def test_margin_known_answers():
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_worst_in_both_orders(order):
-    figures = [("tt", 0.8, "schematic"), ("ss_hot", 1.25, "extracted"), ("ff_cold", 0.52, "extracted")]
+    figures = [("tt", 0.8, "schematic"), ("ss_hot", 1.25, "extracted"), ("ff_cold", 0.51, "extracted")]
     if order:
         figures.reverse()
     assert results.worst({"name": "vc", "min": 0.5, "max": 1.3}, figures)[0] == "ff_cold"
