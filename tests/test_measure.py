@@ -157,6 +157,26 @@ def test_post_ring_known_answer_and_lp_sign(tmp_path):
         assert got["lp_out_gain"] == pytest.approx(0.9 * lp_sign, rel=1e-2)
 
 
+def test_post_tuned_released_ring_at_low_q(tmp_path):
+    t = np.linspace(0, 30e-6, 30001)
+    step = 10e-6
+    vin = np.where(t < step, 0.0, 0.02)
+    _, bp = ring(t_end=20e-6, n=20001)
+    vbp = np.concatenate([np.zeros(10000), bp[:20001]])[: len(t)]
+    write(tmp_path / "ring.dat", ["time", "vbp", "vlp", "vin", "vlpi"], np.column_stack([t, vbp, vin, vin, vin]))
+    _, low = ring(q=1.8, t_end=20e-6, n=20001)
+    released = np.concatenate([np.zeros(10000), low[:20001]])[: len(t)]
+    write(tmp_path / "released.dat", ["time", "vbp"], np.column_stack([t, released]))
+    done = run_post("tuned", tmp_path)
+    assert done.returncode == 0, done.stderr
+    got = figures(done.stdout)
+    assert got["q"] == pytest.approx(7.0, rel=3e-2)
+    assert got["q_released"] == pytest.approx(1.8, rel=5e-2)
+    assert got["f0_released_mhz"] == pytest.approx(1.23, rel=2e-2)
+    (tmp_path / "released.dat").unlink()
+    assert run_post("tuned", tmp_path).returncode != 0
+
+
 def test_post_offset_worse_of_both_orders(tmp_path):
     t = np.linspace(50e-6, 60e-6, 101)
     for bp, lp, worst in ((0.004, -0.009, 9.0), (-0.009, 0.004, 9.0), (0.012, 0.003, 12.0)):
@@ -180,7 +200,7 @@ def test_post_integ_known_answer_and_wrong_column(tmp_path):
     assert run_post("integ", tmp_path).returncode != 0
 
 
-@pytest.mark.parametrize("kind", ["ring", "thd", "integ", "offset", "noise", "im3"])
+@pytest.mark.parametrize("kind", ["ring", "tuned", "thd", "integ", "offset", "noise", "im3"])
 def test_post_fails_on_missing_input(tmp_path, kind):
     done = run_post(kind, tmp_path)
     assert done.returncode != 0

@@ -60,7 +60,7 @@ def crossings(t, v, level=0.0):
     return np.array(found)
 
 
-def ringdown(t, v, start, stop, final=None):
+def ringdown(t, v, start, stop, final=None, floor=0.02):
     """f0 (Hz) and Q of a decaying second-order ring in v between start and stop.
 
     The ring is v - final (the settled value: the mean of the last fifth of the window unless given). Its
@@ -87,8 +87,8 @@ def ringdown(t, v, start, stop, final=None):
         peaks.append(abs(ring[part][k]))
         times.append(t[part][k])
     peaks, times = np.array(peaks), np.array(times)
-    # keep the peaks well above the settling noise: down to 2% of the first one
-    keep = peaks > 0.02 * peaks[0]
+    # keep the peaks well above the settling noise: down to a fraction floor of the first one
+    keep = peaks > floor * peaks[0]
     if np.count_nonzero(keep) < 4:
         raise MeasureError("the ring dies out within four half periods")
     used = zeros[: np.count_nonzero(keep) + 1]

@@ -1,6 +1,6 @@
 """Post scripts of ardentbiquad's benches: read what a deck wrote in its run folder, print 'name = value'.
 
-Usage: python3 tools/post.py KIND [FOLDER]      KIND: ring, thd, integ, offset, noise, im3
+Usage: python3 tools/post.py KIND [FOLDER]      KIND: ring, tuned, thd, integ, offset, noise, im3
 FOLDER defaults to $SIGNOFF_DIR (signoff sets it). Any missing or garbled input exits non-zero.
 """
 
@@ -15,15 +15,11 @@ import measure  # noqa: E402
 
 
 def ring(folder):
-    """nominal and tuned: f0 (MHz) and Q of the BP ring-down after the input step; the LP step gain at the LP
-    node (vlpi, inside the followers) and at the LP output (vlp, through its follower)."""
+    """nominal: f0 (MHz) and Q of the BP ring-down after the input step; the LP step gain at the LP node (vlpi,
+    inside the followers) and at the LP output (vlp, through its follower)."""
     data = measure.read_wrdata(folder / "ring.dat", ["time", "vbp", "vlp", "vin", "vlpi"])
     t, vin = data["time"], data["vin"]
-    level = vin[0] + (vin[-1] - vin[0]) / 2
-    edges = measure.crossings(t, vin, level)
-    if abs(vin[-1] - vin[0]) < 1e-4 or len(edges) != 1:
-        raise measure.MeasureError("the input holds no single step")
-    step_at = float(edges[0])
+    step_at = step_time(t, vin)
     f0, q = measure.ringdown(t, data["vbp"], step_at + 0.05e-6, t[-1])
     before = t < step_at
     after = t > t[-1] - 2e-6
@@ -33,6 +29,26 @@ def ring(folder):
         return data[name][after].mean() - data[name][before][-50:].mean()
 
     return {"f0_mhz": f0 / 1e6, "q": q, "lp_gain": step("vlpi") / step("vin"), "lp_out_gain": step("vlp") / step("vin")}
+
+
+def step_time(t, vin):
+    level = vin[0] + (vin[-1] - vin[0]) / 2
+    edges = measure.crossings(t, vin, level)
+    if abs(vin[-1] - vin[0]) < 1e-4 or len(edges) != 1:
+        raise measure.MeasureError("the input holds no single step")
+    return float(edges[0])
+
+
+def tuned(folder):
+    """tuned: as nominal, and the Q of the ring-down after V_P was driven to vdd and let go (released.dat, the
+    same step)."""
+    figures = ring(folder)
+    first = measure.read_wrdata(folder / "ring.dat", ["time", "vin"])
+    step_at = step_time(first["time"], first["vin"])
+    data = measure.read_wrdata(folder / "released.dat", ["time", "vbp"])
+    f0, q = measure.ringdown(data["time"], data["vbp"], step_at + 0.05e-6, data["time"][-1], floor=0.01)
+    figures.update({"f0_released_mhz": f0 / 1e6, "q_released": q})
+    return figures
 
 
 def thd(folder):
@@ -129,7 +145,7 @@ def im3(folder):
     return {"im3_dbc": dbc, "vbp_mvpp": pp * 1e3}
 
 
-KINDS = {"ring": ring, "thd": thd, "integ": integ, "offset": offset, "noise": noise, "im3": im3}
+KINDS = {"ring": ring, "tuned": tuned, "thd": thd, "integ": integ, "offset": offset, "noise": noise, "im3": im3}
 
 
 def main(argv):
