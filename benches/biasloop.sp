@@ -1,6 +1,6 @@
 * biasloop - stability of the one feedback amplifier inside the bias block (project row bias_pm): the
-* V_C-to-current converter forces V_C/4 (the divider node vdiv) onto its resistor's top (vs), a unity-gain
-* follower loop. With an AC source on V_C, the closed-loop gain H = v(vs)/v(vdiv) gives the loop gain
+* V_C-to-current converter forces V_C/8 (the divider node vdiv) onto the top of its degeneration resistor (vs),
+* a unity-gain follower loop. With an AC source on V_C, the closed-loop gain H = v(vs)/v(vdiv) gives the loop gain
 * T = H/(1 - H), exact for unity feedback. In the biquad, at V_C = 0.4 V, the published value and 1.4 V.
 * Prints: pm_deg (the worst), ugf_mhz (at that V_C).
 .include lib/fixture.spice

@@ -1,5 +1,5 @@
 * The published operating point of ardentbiquad: V_C and V_P that give f0 = 1 MHz and Q = 10 at the
 * typical corner (tt, 1.8 V, 27 C), with the schematic. Found by the qtune and tune benches' searches
 * at tt; the run that found them is named in README.md.
-.param vc_nom=0.7799
-.param vp_nom=0.9698
+.param vc_nom=0.8019
+.param vp_nom=0.9702
