@@ -71,12 +71,12 @@ C {lab_pin.sym} 640 430 0 1 {name=l30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 600 400 0 0 {name=l31 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 640 400 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {M8: 4 uA, 2 uA of M33 and 2 uA of M36} 560 450 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 400 0 0 {name=M9 L=8 W=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 400 0 0 {name=M9 L=8 W=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=3 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 370 0 1 {name=l33 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1060 430 0 1 {name=l34 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 400 0 0 {name=l35 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 1060 400 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {M9: 4 uA through the port follower M37; +-2 uA at the port leaves it 2..6 uA} 980 450 0 0 0.2 0.2 {}
+T {M9: 6 uA through the port follower M37; +-2 uA at the port leaves it 4..8 uA} 980 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 400 0 0 {name=M19 L=20 W=0.5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 370 0 1 {name=l37 sig_type=std_logic lab=vp}
 C {lab_pin.sym} 1480 430 0 1 {name=l38 sig_type=std_logic lab=vss}
@@ -290,7 +290,7 @@ C {lab_pin.sym} 1900 2230 0 1 {name=l171 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 1860 2200 0 0 {name=l172 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 1900 2200 0 1 {name=l173 sig_type=std_logic lab=vss}
 T {M36: lifts vcmi by one V_GS at 2 uA, lvt 4/4} 1820 2250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 2200 0 0 {name=M37 L=4 W=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=2 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 2200 0 0 {name=M37 L=4 W=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=3 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2320 2170 0 1 {name=l174 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2320 2230 0 1 {name=l175 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 2280 2200 0 0 {name=l176 sig_type=std_logic lab=vg}
