@@ -54,6 +54,14 @@ def test_ringdown_sign_does_not_matter_but_growth_fails():
         measure.ringdown(t, growing, 0, t[-1], final=0.0)
 
 
+def test_ringdown_stops_at_the_settling_noise():
+    t, v = ring(q=1.7, t_end=30e-6, n=30001)
+    noise = 1e-12 * np.random.default_rng(1).choice([-1.0, 1.0], size=len(t))
+    f0, q = measure.ringdown(t, v + noise, 0.0, t[-1], final=0.0, floor=0.01)
+    assert f0 == pytest.approx(1.23e6, rel=2e-2)
+    assert q == pytest.approx(1.7, rel=5e-2)
+
+
 def test_ringdown_refuses_bad_input():
     t, v = ring()
     with pytest.raises(measure.MeasureError):

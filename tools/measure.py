@@ -78,16 +78,18 @@ def ringdown(t, v, start, stop, final=None, floor=0.02):
     zeros = crossings(t, ring)
     if len(zeros) < 6:
         raise MeasureError(f"only {len(zeros)} zero crossings in the window: no ringing to measure")
+    # half periods until the ring falls below a fraction floor of its first peak, into the settling noise
     peaks, times = [], []
     for a, b in zip(zeros[:-1], zeros[1:]):
         part = (t >= a) & (t <= b)
+        if np.any(part) and peaks and np.max(np.abs(ring[part])) <= floor * peaks[0]:
+            break
         if np.count_nonzero(part) < 3:
             raise MeasureError("too few samples per half period")
         k = np.argmax(np.abs(ring[part]))
         peaks.append(abs(ring[part][k]))
         times.append(t[part][k])
     peaks, times = np.array(peaks), np.array(times)
-    # keep the peaks well above the settling noise: down to a fraction floor of the first one
     keep = peaks > floor * peaks[0]
     if np.count_nonzero(keep) < 4:
         raise MeasureError("the ring dies out within four half periods")
