@@ -48,3 +48,29 @@ test: netlists
 	@echo "---- signoff/pending: what is not met or not built yet ----"
 	@cat signoff/pending
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "sign-off failed: $$(tail -n 1 build/signoff.log)"; exit 1; }
+
+# the drawn integrator: magic draws build/layout/integ.gds (and .mag) from layout/integ.tcl
+.PHONY: layout lvs-netlists layout-png
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/integ.gds lvs-netlists
+build/layout/integ.gds: layout/integ.tcl
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/integ.tcl > build/layout/magic.log 2>&1 < /dev/null || { tail -n 20 build/layout/magic.log; exit 1; }
+	@test -s $@ || { tail -n 20 build/layout/magic.log; echo "magic wrote no $@"; exit 1; }
+
+# the netlist that lvs compares with the layout: spice/integ.spice without its estimated wiring, and ota and
+# cmfb netlisted with lvs_ignore set, which drops estimated wiring capacitors drawn in the schematics
+lvs-netlists: build/lvs/integ.spice
+build/lvs/%.spice: cells/%.sch
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	@mkdir -p build/xschem_lvs build/lvs "$${HOME:-/tmp}/.xschem"
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set lvs_ignore 1' -o build/xschem_lvs $<
+	@grep -q '^\*\*\.subckt $* ' build/xschem_lvs/$*.spice || { echo "netlist of $* is missing or has no subcircuit"; exit 1; }
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem_lvs/$*.spice > $@
+build/lvs/integ.spice: spice/integ.spice build/lvs/ota.spice build/lvs/cmfb.spice
+	{ cat build/lvs/ota.spice build/lvs/cmfb.spice; sed -e '/^cw_/d' -e '/^\* estimated wiring/d' spice/integ.spice; } > $@
+
+# a picture of the layout for doc/, from the gds
+layout-png: build/layout/integ.gds
+	$(PYTHON_EXE) tools/layout_png.py build/layout/integ.gds build/layout/integ.png

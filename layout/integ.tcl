@@ -1,0 +1,393 @@
+set root [file normalize [file join [file dirname [info script]] ..]]
+file mkdir $root/build/layout
+cd $root/build/layout
+foreach f [glob -nocomplain *.mag] {file delete $f}
+snap internal
+drc off
+load integ
+box values 0 0 0 0
+
+# lengths are in magic's internal unit of 5 nm
+proc um {v} {expr {int(round($v * 200.0))}}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc via {n x y} {
+    lassign [dict get {1 {via1 m1 m2 52 64} 2 {via2 m2 m3 56 80} 3 {via3 m3 m4 64 80}} $n] cut lo hi c p
+    foreach {layer s} [list $lo $p $hi $p $cut $c] {
+        rect $layer [expr {$x - $s / 2}] [expr {$y - $s / 2}] [expr {$x + $s / 2}] [expr {$y + $s / 2}]
+    }
+}
+
+# one generator cell at the origin, and its pins in cell coordinates
+# pattern lists stripe, gate, stripe, ... from left to right (a resistor: bottom, top); the guard ring is the body
+proc dev {name type w l pattern body} {
+    global pins bbox
+    box values 0 0 0 0
+    if {[string match *res* $type]} {
+        magic::gencell sky130::$type $name l $l viagl 100
+    } else {
+        set nf [expr {([llength $pattern] - 1) / 2}]
+        magic::gencell sky130::$type $name w $w l $l nf $nf topc 1 botc 0 viagl 100
+    }
+    set def [instance list celldef $name]
+    select cell $name
+    delete
+
+    # each copy first lands on its own spot, as magic refuses a copy on top of another
+    set ox [expr {[array size bbox] * [um 400]}]
+    set oy [um -1000]
+    box values $ox $oy $ox $oy
+    getcell $def child 0 0
+    identify $name
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    set bbox($name) [list [expr {$x1 - $ox}] [expr {$y1 - $oy}] [expr {$x2 - $ox}] [expr {$y2 - $oy}]]
+    writeall force $def
+
+    set sd {}
+    set gates {}
+    set layer ""
+    set f [open $def.mag]
+    foreach line [split [read $f] \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^string FIXED_BBOX (\S+) (\S+)} $line -> gx gy]} continue
+        if {![regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} continue
+        set c [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
+        switch $layer {
+            ndiffc - pdiffc {lappend sd $c}
+            polycont {lappend gates $c}
+            xpolycontact {lappend sd $c}
+        }
+    }
+    close $f
+    set sd [lsort -integer -index 0 $sd]
+    set gates [lsort -integer -index 0 $gates]
+
+    set pins($name) [list [list b $gx [expr {$gy + [um 0.5]}] $body]]
+    if {[string match *res* $type]} {
+        set sd [lsort -integer -index 1 $sd]
+        lappend pins($name) [list b {*}[lindex $sd 0] [lindex $pattern 0]]
+        lappend pins($name) [list t {*}[lindex $sd 1] [lindex $pattern 1]]
+        return
+    }
+    if {[llength $sd] != ([llength $pattern] + 1) / 2 || [llength $gates] != [llength $pattern] / 2} {
+        error "$name: [llength $sd] stripes and [llength $gates] gates do not fit its pattern"
+    }
+    set k 0
+    foreach net $pattern {
+        if {$k % 2 == 0} {
+            lappend pins($name) [list b {*}[lindex $sd [expr {$k / 2}]] $net]
+        } else {
+            lappend pins($name) [list t {*}[lindex $gates [expr {$k / 2}]] $net]
+        }
+        incr k
+    }
+}
+
+# stripes of shared-source pairs: each unit is {gate drain gate}, an end dummy on each side is tied to the source
+proc pairs {src units} {
+    set p [list $src $src $src]
+    foreach u $units {
+        lassign $u g1 d g2
+        lappend p $g1 $d $g2 $src
+    }
+    lappend p $src $src
+}
+
+# a single-finger device between end dummies tied to its own terminals
+proc single {s g d} {list $s $s $s $g $d $d $d}
+
+proc mirrorswap {seq map} {
+    set out {}
+    foreach u [lreverse $seq] {lappend out [string map $map $u]}
+    return $out
+}
+
+proc units {names table} {
+    set out {}
+    foreach n $names {lappend out [dict get $table $n]}
+    return $out
+}
+
+set nlvt sky130_fd_pr__nfet_01v8_lvt
+set plvt sky130_fd_pr__pfet_01v8_lvt
+set swap {N1 N2 N2 N1 O1 O2 O2 O1 S1 S2 S2 S1 FA FB FB FA T6 T7 T7 T6}
+
+# ota input pair, common centroid
+dev in $plvt 4.5 2 [pairs cs {{inp d1 inp} {inn d2 inn} {inn d2 inn} {inp d1 inp}}] cs
+
+# tail, squarer feeds and bias diode, one interdigitated row
+set half {B B T B B FA}
+dev tail $plvt 2.5 2 [pairs vdd [units [concat $half [mirrorswap $half $swap]] \
+    {B {ib ib ib} T {ib cs ib} FA {ib spa ib} FB {ib spb ib}}]] vdd
+
+# squarer tail mirror, units of half width keep the 11 : 2 ratio in pairs
+dev sqt $plvt 0.625 0.5 [pairs vdd [units {T T T T T P T P T T T T T} {T {gsq cs gsq} P {gsq gsq gsq}}]] vdd
+
+# squarer pairs, units of half width keep the 4 : 1 ratio in pairs
+dev sqa $plvt 1 4 [pairs spa [units {L L Q L L} {L {inp vnc inp} Q {inn sqd inn}}]] spa
+dev sqb $plvt 1 4 [pairs spb [units {L L Q L L} {L {inn vnc inn} Q {inp sqd inp}}]] spb
+dev sqn $nlvt 0.75 1 [pairs vss [units {M D M} {M {sqd gsq sqd} D {sqd sqd sqd}}]] vsub
+
+# nmos mirrors, both halves interdigitated over two rows, the replica pair in the middle
+set half {N1 O2 N1 O2 N1 O1 N2 O1 N2 O1}
+set mirror {N1 {d1 d1 d1} O1 {d1 on1 d1} N2 {d2 d2 d2} O2 {d2 on2 d2} R {d1 rn d2}}
+dev mira $nlvt 0.75 1.75 [pairs vss [units [concat $half R [mirrorswap $half $swap]] $mirror]] vsub
+dev mirb $nlvt 0.75 1.75 [pairs vss [units [concat $half [mirrorswap $half $swap]] $mirror]] vsub
+
+# cascodes, dummies on the output nets
+dev mk1 $nlvt 4 1 [pairs outp [lrepeat 5 {vnc on1 vnc}]] vsub
+dev mk2 $nlvt 4 1 [pairs outn [lrepeat 5 {vnc on2 vnc}]] vsub
+dev mrk $nlvt 4 1 [single rn vnc vpr] vsub
+dev mfd $nlvt 1 3 [single vss vnc vnc] vsub
+
+# output sources and the replica diode
+set half {S1 S2 S2 S1 S1 S2 S2 S1 S1 S2}
+dev ms $plvt 0.5 1.5 [pairs vdd [units [concat $half P [mirrorswap $half $swap]] \
+    {S1 {vpo xp vpo} S2 {vpo xn vpo} P {vpr vpr vpr}}]] vdd
+dev mc1 $plvt 0.5 0.5 [pairs outp [lrepeat 5 {sqd xp sqd}]] vdd
+dev mc2 $plvt 0.5 0.5 [pairs outn [lrepeat 5 {sqd xn sqd}]] vdd
+
+# cmfb pairs, mirror symmetric about the gap between the two wells
+dev c2 $plvt 5.7 2 [pairs ta [lrepeat 2 {vcm f vcm}]] ta
+dev c1 $plvt 6 2 [pairs ta [lrepeat 2 {outp dx outp}]] ta
+dev c3 $plvt 6 2 [pairs tb [lrepeat 2 {outn dx outn}]] tb
+dev c4 $plvt 5.7 2 [pairs tb [lrepeat 2 {vcm f vcm}]] tb
+
+# cmfb tails and mirrors, units of half width keep the 7 : 7 : 7 and 4 : 7 ratios in pairs
+set half {T6 T7 T5 T6 T7 T5 T6 T7 T5 T6}
+dev ct $plvt 0.5 2 [pairs vdd [units [concat $half T5 [mirrorswap $half $swap]] \
+    {T5 {ibc ibc ibc} T6 {ibc ta ibc} T7 {ibc tb ibc}}]] vdd
+dev cn $nlvt 0.5 3 [pairs vss [units {F F E F E F E F E F F} {E {dx cd1 dx} F {dx f dx}}]] vsub
+dev m9 $nlvt 8 0.5 [pairs cd1 [lrepeat 2 {dx dx dx}]] vsub
+dev m11 $nlvt 8 0.5 [pairs f [list {dx vpo_c dx}]] vsub
+dev m12 $plvt 0.5 1.5 [pairs vdd [lrepeat 4 {vpo_c vpo_c vpo_c}]] vdd
+
+# phase lead: MP in its own deep n-well, R_par over the substrate
+dev mp1 sky130_fd_pr__nfet_01v8 14.5 1.5 {vss vp mp} vss
+dev mp2 sky130_fd_pr__nfet_01v8 14.5 1.5 {mn vp vss} vss
+dev rp1 sky130_fd_pr__res_high_po_0p35 0.35 4.2 {vss mp} vsub
+dev rp2 sky130_fd_pr__res_high_po_0p35 0.35 4.2 {vss mn} vsub
+
+# the deep n-well's ring tap, 2 um left of the cell
+foreach m {mp1 mp2} {
+    lassign $bbox($m) x1 y1
+    lappend pins($m) [list b [expr {$x1 - [um 2]}] [expr {$y1 - [um 1.8]}] vdd]
+}
+
+proc nets {names side} {
+    global pins
+    set n {}
+    foreach name $names {
+        foreach p $pins($name) {
+            if {[lindex $p 0] eq $side} {lappend n [lindex $p 3]}
+        }
+    }
+    lsort -unique $n
+}
+
+# cells left to right, bottoms on y; returns the row's top
+proc row {cells y} {
+    global bbox origin
+    set x 0
+    set top $y
+    foreach {name gap} $cells {
+        incr x [um $gap]
+        lassign $bbox($name) x1 y1 x2 y2
+        set origin($name) [list [expr {$x - $x1}] [expr {$y - $y1}]]
+        select cell $name
+        move to $x $y
+        select clear
+        set top [expr {max($top, $y + $y2 - $y1)}]
+        incr x [expr {$x2 - $x1}]
+    }
+    return $top
+}
+
+# rows from the bottom: cells with the gap before each, in um
+set rows {
+    {mira 0 sqn 2 mfd 2}
+    {mirb 0 mk1 2 mrk 2 mk2 2}
+    {cn 0 m9 2 m11 2}
+    {tail 0 sqt 2 mc1 2 mc2 2 m12 2}
+    {ms 0}
+    {in 0 sqa 2 sqb 2}
+    {c2 0 c1 1 c3 2 c4 1 ct 2}
+    {mp1 3 rp1 6 rp2 2 mp2 6}
+}
+set pitch [um 0.7]
+set y 0
+set above 0
+foreach r $rows {
+    set names [dict keys $r]
+    if {[string match mp* [lindex $names 0]]} {incr y [um 4]}
+    incr y [expr {$above + [um 2] + [llength [nets $names b]] * $pitch}]
+    lappend rowy $y
+    set top [row $r $y]
+    lappend rowtop $top
+    set above [expr {[llength [nets $names t]] * $pitch}]
+    set y [expr {$top + [um 1]}]
+}
+
+# deep n-wells, each with its n-well ring on vdd
+proc grown {name d} {
+    global bbox origin
+    lassign $bbox($name) x1 y1 x2 y2
+    lassign $origin($name) ox oy
+    set d [um $d]
+    list [expr {$x1 + $ox - $d}] [expr {$y1 + $oy - $d}] [expr {$x2 + $ox + $d}] [expr {$y2 + $oy + $d}]
+}
+proc isolate {name} {
+    rect nwell {*}[grown $name 3]
+    box values {*}[grown $name 1]
+    erase nwell
+    lassign [grown $name 2] x1 y1 x2 y2
+    rect nsd [expr {$x1 - 41}] $y1 [expr {$x1 + 41}] $y2
+    rect nsc [expr {$x1 - 17}] [expr {$y1 + 30}] [expr {$x1 + 17}] [expr {$y2 - 30}]
+    rect li [expr {$x1 - 17}] [expr {$y1 + 20}] [expr {$x1 + 17}] [expr {$y2 - 20}]
+    rect mcon [expr {$x1 - 17}] [expr {$y1 + 30}] [expr {$x1 + 17}] [expr {$y2 - 30}]
+    rect m1 [expr {$x1 - 26}] [expr {$y1 + 20}] [expr {$x1 + 26}] [expr {$y2 - 20}]
+}
+rect dnwell {*}[grown mp1 2.5]
+rect dnwell {*}[grown mp2 2.5]
+isolate mp1
+isolate mp2
+
+# spines: one vertical metal3 line a net, right of the rows; the capacitor nets last
+set xmax 0
+foreach r $rows {
+    foreach name [dict keys $r] {lassign [grown $name 0] x1 y1 x2; set xmax [expr {max($xmax, $x2)}]}
+}
+set all {}
+foreach r $rows {lappend all {*}[nets [dict keys $r] b] {*}[nets [dict keys $r] t]}
+set last {outp mp mn outn}
+set order [concat [lmap n [lsort -unique $all] {if {$n in $last} continue; set n}] $last]
+set x [expr {$xmax + [um 4]}]
+foreach n $order {
+    set spinex($n) $x
+    incr x [um 0.9]
+}
+
+# channels: a metal2 track a net above and below each row, metal1 from each pin, via2 onto the spine
+proc channel {names side edge} {
+    global pins origin spinex span pitch
+    set nets [nets $names $side]
+    set dir [expr {$side eq "b" ? -1 : 1}]
+    foreach net $nets {
+        set ty($net) [expr {$edge + $dir * ([um 1] + [lsearch $nets $net] * $pitch)}]
+        set xmin($net) $spinex($net)
+    }
+    foreach name $names {
+        lassign $origin($name) ox oy
+        foreach p $pins($name) {
+            lassign $p s x y net
+            if {$s ne $side} continue
+            set x [expr {$x + $ox}]
+            set y [expr {$y + $oy}]
+            set t $ty($net)
+            rect m1 [expr {$x - 26}] [expr {min($y, $t)}] [expr {$x + 26}] [expr {max($y, $t)}]
+            via 1 $x $t
+            set xmin($net) [expr {min($xmin($net), $x)}]
+        }
+    }
+    foreach net $nets {
+        set t $ty($net)
+        rect m2 [expr {$xmin($net) - 32}] [expr {$t - 30}] [expr {$spinex($net) + 40}] [expr {$t + 30}]
+        via 2 $spinex($net) $t
+        if {[info exists span($net)]} {
+            lassign $span($net) lo hi
+            set span($net) [list [expr {min($lo, $t)}] [expr {max($hi, $t)}]]
+        } else {
+            set span($net) [list $t $t]
+        }
+    }
+}
+foreach r $rows y $rowy top $rowtop {
+    channel [dict keys $r] b $y
+    channel [dict keys $r] t $top
+}
+
+# capacitor units in two rows, the sides alternating (A on outp and mp, B on outn and mn)
+# A units reach the buses above the top row and below the bottom row, B units the buses between the rows
+box values 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 cunit w 24.85 l 24.85
+set cdef [instance list celldef cunit]
+select cell cunit
+delete
+set cpx [um 28.5]
+set cpy [um 31.25]
+set ax0 [expr {$spinex(outp) - [um 2] - 8 * $cpx + [um 13.355]}]
+set cy2 [expr {[lindex $rowtop end] + [llength [nets [dict keys [lindex $rows end]] t]] * $pitch + [um 21]}]
+set cy1 [expr {$cy2 + $cpy}]
+set ymid [expr {$cy2 + $cpy / 2}]
+set ytop [expr {$cy1 + [um 12.625]}]
+set ybot [expr {$cy2 - [um 12.625]}]
+
+# bus y ranges, and where each side's stubs end in them
+set bus(outp) [list [list [expr {$ytop + [um 3.5]}] [expr {$ytop + [um 4.5]}]] [list [expr {$ybot - [um 4.5]}] [expr {$ybot - [um 3.5]}]]]
+set bus(mp) [list [list [expr {$ytop + [um 1.5]}] [expr {$ytop + [um 2.5]}]] [list [expr {$ybot - [um 2.5]}] [expr {$ybot - [um 1.5]}]]]
+set bus(outn) [list [list [expr {$ymid + [um 1]}] [expr {$ymid + [um 2]}]]]
+set bus(mn) [list [list [expr {$ymid - [um 2]}] [expr {$ymid - [um 1]}]]]
+
+proc stub {layer x1 x2 y1 y2} {rect $layer $x1 [expr {min($y1, $y2)}] $x2 [expr {max($y1, $y2)}]}
+
+for {set c 0} {$c < 8} {incr c} {
+    set cx [expr {$ax0 + $c * $cpx}]
+    foreach cy [list $cy1 $cy2] a [list [expr {$c % 2 == 0}] [expr {$c % 2 == 1}]] {
+        box values $cx $cy $cx $cy
+        getcell $cdef child 0 0
+        set up [expr {$cy == $cy1 ? $a : !$a}]
+        set dir [expr {$up ? 1 : -1}]
+        if {$a} {
+            set far [expr {$cy == $cy1 ? 1 : 0}]
+            set e3 [lindex $bus(mp) [expr {1 - $far}] $far]
+            set e4 [lindex $bus(outp) [expr {1 - $far}] $far]
+        } else {
+            set e3 [lindex $bus(mn) 0 [expr {$up}]]
+            set e4 [lindex $bus(outn) 0 [expr {$up}]]
+        }
+        stub m3 [expr {$cx + [um 5]}] [expr {$cx + [um 7]}] [expr {$cy + $dir * [um 12.3]}] $e3
+        stub m4 [expr {$cx - [um 1.73]}] [expr {$cx + [um 0.27]}] [expr {$cy + $dir * [um 12]}] $e4
+    }
+}
+
+# buses: the outer pairs joined left of the array, the middle ones out to their spines on the right
+set axl [expr {$ax0 - [um 13.355]}]
+set axr [expr {$ax0 + 7 * $cpx + [um 13.355]}]
+foreach {net layer xl xr} [list outp m4 [expr {$axl - [um 4]}] [expr {$spinex(outp) + 40}] \
+        mp m3 [expr {$axl - [um 2]}] [expr {$spinex(mp) + 40}]] {
+    foreach b $bus($net) {rect $layer $xl [lindex $b 0] $xr [lindex $b 1]}
+    rect $layer $xl [lindex $bus($net) 1 0] [expr {$xl + [um 1]}] [lindex $bus($net) 0 1]
+}
+foreach {net layer} {outn m4 mn m3} {
+    rect $layer $axl [lindex $bus($net) 0 0] [expr {$spinex($net) + 40}] [lindex $bus($net) 0 1]
+}
+set span(outp) [list [lindex $span(outp) 0] [expr {([lindex $bus(outp) 1 0] + [lindex $bus(outp) 1 1]) / 2}]]
+via 3 $spinex(outp) [lindex $span(outp) 1]
+set span(mp) [list [lindex $span(mp) 0] [lindex $bus(mp) 1 1]]
+set span(mn) [list [lindex $span(mn) 0] [lindex $bus(mn) 0 1]]
+set span(outn) [list [lindex $span(outn) 0] [expr {([lindex $bus(outn) 0 0] + [lindex $bus(outn) 0 1]) / 2}]]
+via 3 $spinex(outn) [lindex $span(outn) 1]
+
+foreach n $order {
+    lassign $span($n) lo hi
+    rect m3 [expr {$spinex($n) - 40}] [expr {$lo - 40}] [expr {$spinex($n) + 40}] [expr {$hi + 40}]
+}
+
+# ports, labelled on their spines
+foreach n {vdd vss vsub inp inn outp outn ib ibc vcm vp vpo_c vpo} {
+    lassign $span($n) lo hi
+    box values [expr {$spinex($n) - 40}] [expr {$lo - 40}] [expr {$spinex($n) + 40}] [expr {$lo + 40}]
+    label $n c m3
+    port make
+}
+
+select top cell
+puts "integ size: [expr {[lindex [box values] 2] - [lindex [box values] 0]}] x [expr {[lindex [box values] 3] - [lindex [box values] 1]}] (5 nm units)"
+save integ
+gds write integ.gds
+quit -noprompt
