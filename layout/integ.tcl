@@ -216,7 +216,7 @@ set rows {
     {tail 0 sqt 2 mc1 2 mc2 2 m12 2}
     {ms 0}
     {in 0 sqa 2 sqb 2}
-    {c2 0 c1 1 c3 2 c4 1 ct 2}
+    {c2 0 c1 2 c3 2 c4 2 ct 2}
     {mp1 3 rp1 6 rp2 2 mp2 6}
 }
 set pitch [um 0.7]
@@ -319,7 +319,7 @@ set cdef [instance list celldef cunit]
 select cell cunit
 delete
 set cpx [um 28.5]
-set cpy [um 31.25]
+set cpy [um 33.25]
 set ax0 [expr {$spinex(outp) - [um 2] - 8 * $cpx + [um 13.355]}]
 set cy2 [expr {[lindex $rowtop end] + [llength [nets [dict keys [lindex $rows end]] t]] * $pitch + [um 21]}]
 set cy1 [expr {$cy2 + $cpy}]
@@ -358,8 +358,8 @@ for {set c 0} {$c < 8} {incr c} {
 # buses: the outer pairs joined left of the array, the middle ones out to their spines on the right
 set axl [expr {$ax0 - [um 13.355]}]
 set axr [expr {$ax0 + 7 * $cpx + [um 13.355]}]
-foreach {net layer xl xr} [list outp m4 [expr {$axl - [um 4]}] [expr {$spinex(outp) + 40}] \
-        mp m3 [expr {$axl - [um 2]}] [expr {$spinex(mp) + 40}]] {
+foreach {net layer xl xr} [list outp m4 [expr {$axl - [um 6]}] [expr {$spinex(outp) + 40}] \
+        mp m3 [expr {$axl - [um 4]}] [expr {$spinex(mp) + 40}]] {
     foreach b $bus($net) {rect $layer $xl [lindex $b 0] $xr [lindex $b 1]}
     rect $layer $xl [lindex $bus($net) 1 0] [expr {$xl + [um 1]}] [lindex $bus($net) 0 1]
 }
@@ -375,6 +375,7 @@ via 3 $spinex(outn) [lindex $span(outn) 1]
 
 foreach n $order {
     lassign $span($n) lo hi
+    set hi [expr {max($hi, $lo + [um 1])}]
     rect m3 [expr {$spinex($n) - 40}] [expr {$lo - 40}] [expr {$spinex($n) + 40}] [expr {$hi + 40}]
 }
 
