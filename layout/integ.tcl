@@ -152,11 +152,13 @@ dev ms $plvt 0.5 1.5 [pairs vdd [units [concat $half P [mirrorswap $half $swap]]
 dev mc1 $plvt 0.5 0.5 [pairs outp [lrepeat 5 {sqd xp sqd}]] vdd
 dev mc2 $plvt 0.5 0.5 [pairs outn [lrepeat 5 {sqd xn sqd}]] vdd
 
-# cmfb pairs, mirror symmetric about the gap between the two wells
+# cmfb pairs, common centroid in each well: the outp (outn) device split about the vcm device
+dev c1a $plvt 6 2 [pairs ta {{outp dx outp}}] ta
 dev c2 $plvt 5.7 2 [pairs ta [lrepeat 2 {vcm f vcm}]] ta
-dev c1 $plvt 6 2 [pairs ta [lrepeat 2 {outp dx outp}]] ta
-dev c3 $plvt 6 2 [pairs tb [lrepeat 2 {outn dx outn}]] tb
+dev c1b $plvt 6 2 [pairs ta {{outp dx outp}}] ta
+dev c3a $plvt 6 2 [pairs tb {{outn dx outn}}] tb
 dev c4 $plvt 5.7 2 [pairs tb [lrepeat 2 {vcm f vcm}]] tb
+dev c3b $plvt 6 2 [pairs tb {{outn dx outn}}] tb
 
 # cmfb tails and mirrors, units of half width keep the 7 : 7 : 7 and 4 : 7 ratios in pairs
 set half {T6 T7 T5 T6 T7 T5 T6 T7 T5 T6}
@@ -173,7 +175,7 @@ dev mp2 sky130_fd_pr__nfet_01v8 14.5 1.5 {mn vp vss} vss
 dev rp1 sky130_fd_pr__res_high_po_0p35 0.35 4.2 {vss mp} vsub
 dev rp2 sky130_fd_pr__res_high_po_0p35 0.35 4.2 {vss mn} vsub
 
-# the deep n-well's ring tap, 2 um left of the cell
+# the deep n-well's ring tap, 2 um left of the cell, is a pin on vdd
 foreach m {mp1 mp2} {
     lassign $bbox($m) x1 y1
     lappend pins($m) [list b [expr {$x1 - [um 2]}] [expr {$y1 - [um 1.8]}] vdd]
@@ -216,7 +218,7 @@ set rows {
     {tail 0 sqt 2 mc1 2 mc2 2 m12 2}
     {ms 0}
     {in 0 sqa 2 sqb 2}
-    {c2 0 c1 2 c3 2 c4 2 ct 2}
+    {c1a 0 c2 2 c1b 2 c3a 2 c4 2 c3b 2 ct 2}
     {mp1 3 rp1 6 rp2 2 mp2 6}
 }
 set pitch [um 0.7]
@@ -257,20 +259,35 @@ rect dnwell {*}[grown mp2 2.5]
 isolate mp1
 isolate mp2
 
-# spines: one vertical metal3 line a net, right of the rows; the capacitor nets last
+# spines: one vertical metal3 line a net, over the rows near the middle of its pins, so that tracks stay short
+# the capacitor's middle buses meet theirs right of the rows
 set xmax 0
 foreach r $rows {
-    foreach name [dict keys $r] {lassign [grown $name 0] x1 y1 x2; set xmax [expr {max($xmax, $x2)}]}
+    foreach name [dict keys $r] {
+        lassign [grown $name 0] x1 y1 x2
+        set xmax [expr {max($xmax, $x2)}]
+        lassign $origin($name) ox
+        foreach p $pins($name) {lappend pinx([lindex $p 3]) [expr {[lindex $p 1] + $ox}]}
+    }
 }
-set all {}
-foreach r $rows {lappend all {*}[nets [dict keys $r] b] {*}[nets [dict keys $r] t]}
-set last {outp mp mn outn}
-set order [concat [lmap n [lsort -unique $all] {if {$n in $last} continue; set n}] $last]
-set x [expr {$xmax + [um 4]}]
-foreach n $order {
-    set spinex($n) $x
-    incr x [um 0.9]
+set slot [um 0.9]
+set spinex(mn) [expr {$xmax + [um 4]}]
+set spinex(outn) [expr {$spinex(mn) + $slot}]
+set order {}
+foreach n [array names pinx] {
+    if {$n in {mn outn}} continue
+    set xs [lsort -integer $pinx($n)]
+    lappend order [list $n [lindex $xs [expr {[llength $xs] / 2}]]]
 }
+foreach nx [lsort -integer -index 1 $order] {
+    lassign $nx n x
+    set k [expr {round(double($x) / $slot)}]
+    set d 0
+    while {[info exists taken([expr {$k + $d}])]} {set d [expr {$d > 0 ? -$d : 1 - $d}]}
+    set taken([expr {$k + $d}]) $n
+    set spinex($n) [expr {($k + $d) * $slot}]
+}
+set order [concat [lmap nx $order {lindex $nx 0}] mn outn]
 
 # channels: a metal2 track a net above and below each row, metal1 from each pin, via2 onto the spine
 proc channel {names side edge} {
@@ -279,7 +296,8 @@ proc channel {names side edge} {
     set dir [expr {$side eq "b" ? -1 : 1}]
     foreach net $nets {
         set ty($net) [expr {$edge + $dir * ([um 1] + [lsearch $nets $net] * $pitch)}]
-        set xmin($net) $spinex($net)
+        set xlo($net) $spinex($net)
+        set xhi($net) $spinex($net)
     }
     foreach name $names {
         lassign $origin($name) ox oy
@@ -291,12 +309,13 @@ proc channel {names side edge} {
             set t $ty($net)
             rect m1 [expr {$x - 26}] [expr {min($y, $t)}] [expr {$x + 26}] [expr {max($y, $t)}]
             via 1 $x $t
-            set xmin($net) [expr {min($xmin($net), $x)}]
+            set xlo($net) [expr {min($xlo($net), $x)}]
+            set xhi($net) [expr {max($xhi($net), $x)}]
         }
     }
     foreach net $nets {
         set t $ty($net)
-        rect m2 [expr {$xmin($net) - 32}] [expr {$t - 30}] [expr {$spinex($net) + 40}] [expr {$t + 30}]
+        rect m2 [expr {$xlo($net) - 40}] [expr {$t - 40}] [expr {$xhi($net) + 40}] [expr {$t + 40}]
         via 2 $spinex($net) $t
         if {[info exists span($net)]} {
             lassign $span($net) lo hi
@@ -316,11 +335,12 @@ foreach r $rows y $rowy top $rowtop {
 box values 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 cunit w 24.85 l 24.85
 set cdef [instance list celldef cunit]
+writeall force $cdef
 select cell cunit
 delete
 set cpx [um 28.5]
 set cpy [um 33.25]
-set ax0 [expr {$spinex(outp) - [um 2] - 8 * $cpx + [um 13.355]}]
+set ax0 [expr {$xmax + [um 2] - 7 * $cpx - [um 13.355]}]
 set cy2 [expr {[lindex $rowtop end] + [llength [nets [dict keys [lindex $rows end]] t]] * $pitch + [um 21]}]
 set cy1 [expr {$cy2 + $cpy}]
 set ymid [expr {$cy2 + $cpy / 2}]
@@ -358,8 +378,7 @@ for {set c 0} {$c < 8} {incr c} {
 # buses: the outer pairs joined left of the array, the middle ones out to their spines on the right
 set axl [expr {$ax0 - [um 13.355]}]
 set axr [expr {$ax0 + 7 * $cpx + [um 13.355]}]
-foreach {net layer xl xr} [list outp m4 [expr {$axl - [um 6]}] [expr {$spinex(outp) + 40}] \
-        mp m3 [expr {$axl - [um 4]}] [expr {$spinex(mp) + 40}]] {
+foreach {net layer xl xr} [list outp m4 [expr {$axl - [um 6]}] $axr mp m3 [expr {$axl - [um 4]}] $axr] {
     foreach b $bus($net) {rect $layer $xl [lindex $b 0] $xr [lindex $b 1]}
     rect $layer $xl [lindex $bus($net) 1 0] [expr {$xl + [um 1]}] [lindex $bus($net) 0 1]
 }
@@ -368,8 +387,8 @@ foreach {net layer} {outn m4 mn m3} {
 }
 set span(outp) [list [lindex $span(outp) 0] [expr {([lindex $bus(outp) 1 0] + [lindex $bus(outp) 1 1]) / 2}]]
 via 3 $spinex(outp) [lindex $span(outp) 1]
-set span(mp) [list [lindex $span(mp) 0] [lindex $bus(mp) 1 1]]
-set span(mn) [list [lindex $span(mn) 0] [lindex $bus(mn) 0 1]]
+set span(mp) [list [lindex $span(mp) 0] [expr {([lindex $bus(mp) 1 0] + [lindex $bus(mp) 1 1]) / 2}]]
+set span(mn) [list [lindex $span(mn) 0] [expr {([lindex $bus(mn) 0 0] + [lindex $bus(mn) 0 1]) / 2}]]
 set span(outn) [list [lindex $span(outn) 0] [expr {([lindex $bus(outn) 0 0] + [lindex $bus(outn) 0 1]) / 2}]]
 via 3 $spinex(outn) [lindex $span(outn) 1]
 
