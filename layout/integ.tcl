@@ -15,17 +15,21 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# cut, then each metal with its width and height; pads run along the track or spine they sit on
 proc via {n x y} {
-    lassign [dict get {1 {via1 m1 m2 52 64} 2 {via2 m2 m3 56 80} 3 {via3 m3 m4 64 80}} $n] cut lo hi c p
-    foreach {layer s} [list $lo $p $hi $p $cut $c] {
-        rect $layer [expr {$x - $s / 2}] [expr {$y - $s / 2}] [expr {$x + $s / 2}] [expr {$y + $s / 2}]
+    set spec [dict get {
+        1 {via1 52 52 m1 52 64 m2 64 52}
+        2 {via2 56 56 m2 76 56 m3 80 80}
+        3 {via3 64 64 m3 80 80 m4 80 80}} $n]
+    foreach {layer w h} [concat [lrange $spec 3 end] [lrange $spec 0 2]] {
+        rect $layer [expr {$x - $w / 2}] [expr {$y - $h / 2}] [expr {$x + $w / 2}] [expr {$y + $h / 2}]
     }
 }
 
 # one generator cell at the origin, and its pins in cell coordinates
 # pattern lists stripe, gate, stripe, ... from left to right (a resistor: bottom, top); the guard ring is the body
 proc dev {name type w l pattern body} {
-    global pins bbox
+    global pins bbox diode
     box values 0 0 0 0
     if {[string match *res* $type]} {
         magic::gencell sky130::$type $name l $l viagl 100
@@ -77,12 +81,17 @@ proc dev {name type w l pattern body} {
     if {[llength $sd] != ([llength $pattern] + 1) / 2 || [llength $gates] != [llength $pattern] / 2} {
         error "$name: [llength $sd] stripes and [llength $gates] gates do not fit its pattern"
     }
+    # a diode's drain joins its two gates over the stripe, and needs no track of its own
+    set diode($name) {}
     set k 0
     foreach net $pattern {
-        if {$k % 2 == 0} {
-            lappend pins($name) [list b {*}[lindex $sd [expr {$k / 2}]] $net]
+        set j [expr {$k / 2}]
+        if {$k % 2 == 1} {
+            lappend pins($name) [list t {*}[lindex $gates $j] $net]
+        } elseif {$k > 0 && [lindex $pattern [expr {$k - 1}]] eq $net && [lindex $pattern [expr {$k + 1}]] eq $net} {
+            lappend diode($name) [concat [lindex $sd $j] [lindex $gates [expr {$j - 1}]] [lindex $gates $j]]
         } else {
-            lappend pins($name) [list t {*}[lindex $gates [expr {$k / 2}]] $net]
+            lappend pins($name) [list b {*}[lindex $sd $j] $net]
         }
         incr k
     }
@@ -192,6 +201,17 @@ proc nets {names side} {
     lsort -unique $n
 }
 
+# track of each net in a channel, and the count; a spare track after one net of each matched pair
+proc tracks {names side} {
+    set i 0
+    set t {}
+    foreach net [nets $names $side] {
+        dict set t $net $i
+        incr i [expr {$net in {d1 on1 xp} ? 2 : 1}]
+    }
+    list $t $i
+}
+
 # cells left to right, bottoms on y; returns the row's top
 proc row {cells y} {
     global bbox origin
@@ -214,10 +234,10 @@ proc row {cells y} {
 set rows {
     {mira 0 sqn 2 mfd 2}
     {mirb 0 mk1 2 mrk 2 mk2 2}
+    {in 0 sqa 2 sqb 2}
     {cn 0 m9 2 m11 2}
     {tail 0 sqt 2 mc1 2 mc2 2 m12 2}
     {ms 0}
-    {in 0 sqa 2 sqb 2}
     {c1a 0 c2 2 c1b 2 c3a 2 c4 2 c3b 2 ct 2}
     {mp1 3 rp1 6 rp2 2 mp2 6}
 }
@@ -227,11 +247,11 @@ set above 0
 foreach r $rows {
     set names [dict keys $r]
     if {[string match mp* [lindex $names 0]]} {incr y [um 4]}
-    incr y [expr {$above + [um 2] + [llength [nets $names b]] * $pitch}]
+    incr y [expr {$above + [um 2] + [lindex [tracks $names b] 1] * $pitch}]
     lappend rowy $y
     set top [row $r $y]
     lappend rowtop $top
-    set above [expr {[llength [nets $names t]] * $pitch}]
+    set above [expr {[lindex [tracks $names t] 1] * $pitch}]
     set y [expr {$top + [um 1]}]
 }
 
@@ -292,10 +312,11 @@ set order [concat [lmap nx $order {lindex $nx 0}] mn outn]
 # channels: a metal2 track a net above and below each row, metal1 from each pin, via2 onto the spine
 proc channel {names side edge} {
     global pins origin spinex span pitch
-    set nets [nets $names $side]
+    lassign [tracks $names $side] index
+    set nets [dict keys $index]
     set dir [expr {$side eq "b" ? -1 : 1}]
     foreach net $nets {
-        set ty($net) [expr {$edge + $dir * ([um 1] + [lsearch $nets $net] * $pitch)}]
+        set ty($net) [expr {$edge + $dir * ([um 1] + [dict get $index $net] * $pitch)}]
         set xlo($net) $spinex($net)
         set xhi($net) $spinex($net)
     }
@@ -315,7 +336,7 @@ proc channel {names side edge} {
     }
     foreach net $nets {
         set t $ty($net)
-        rect m2 [expr {$xlo($net) - 40}] [expr {$t - 40}] [expr {$xhi($net) + 40}] [expr {$t + 40}]
+        rect m2 [expr {$xlo($net) - 40}] [expr {$t - 30}] [expr {$xhi($net) + 40}] [expr {$t + 30}]
         via 2 $spinex($net) $t
         if {[info exists span($net)]} {
             lassign $span($net) lo hi
@@ -325,6 +346,15 @@ proc channel {names side edge} {
         }
     }
 }
+foreach name [array names diode] {
+    lassign $origin($name) ox oy
+    foreach d $diode($name) {
+        lassign $d xs ys xl yg xr
+        rect m1 [expr {$xl + $ox}] [expr {$yg + $oy - 23}] [expr {$xr + $ox}] [expr {$yg + $oy + 23}]
+        rect m1 [expr {$xs + $ox - 23}] [expr {$ys + $oy}] [expr {$xs + $ox + 23}] [expr {$yg + $oy}]
+    }
+}
+
 foreach r $rows y $rowy top $rowtop {
     channel [dict keys $r] b $y
     channel [dict keys $r] t $top
