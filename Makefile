@@ -71,6 +71,6 @@ build/lvs/%.spice: cells/%.sch
 build/lvs/integ.spice: spice/integ.spice build/lvs/ota.spice build/lvs/cmfb.spice
 	{ cat build/lvs/ota.spice build/lvs/cmfb.spice; sed -e '/^cw_/d' -e '/^\* estimated wiring/d' spice/integ.spice; } > $@
 
-# a picture of the layout for doc/, from the gds
+# the layout picture committed in doc/, from the gds
 layout-png: build/layout/integ.gds
-	$(PYTHON_EXE) tools/layout_png.py build/layout/integ.gds build/layout/integ.png
+	$(PYTHON_EXE) tools/layout_png.py build/layout/integ.gds doc/integ_layout.png 900

@@ -134,8 +134,8 @@ set half {B B T B B FA}
 dev tail $plvt 2.5 2 [pairs vdd [units [concat $half [mirrorswap $half $swap]] \
     {B {ib ib ib} T {ib cs ib} FA {ib spa ib} FB {ib spb ib}}]] vdd
 
-# squarer tail mirror, units of half width keep the 11 : 2 ratio in pairs
-dev sqt $plvt 0.625 0.5 [pairs vdd [units {T T T T T P T P T T T T T} {T {gsq cs gsq} P {gsq gsq gsq}}]] vdd
+# squarer tail mirror: eleven fingers on cs, the diode pair near the middle, end dummies on cs and vdd
+dev sqt $plvt 1.25 0.5 {cs cs cs gsq vdd gsq cs gsq vdd gsq cs gsq vdd gsq gsq gsq vdd gsq cs gsq vdd gsq cs gsq vdd gsq cs gsq vdd vdd vdd} vdd
 
 # squarer pairs, units of half width keep the 4 : 1 ratio in pairs
 dev sqa $plvt 1 4 [pairs spa [units {L L Q L L} {L {inp vnc inp} Q {inn sqd inn}}]] spa
