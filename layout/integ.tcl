@@ -110,6 +110,7 @@ proc pairs {src units} {
 # a single-finger device between end dummies tied to its own terminals
 proc single {s g d} {list $s $s $s $g $d $d $d}
 
+# the mirror image of a unit sequence, each unit traded for its partner
 proc mirrorswap {seq map} {
     set out {}
     foreach u [lreverse $seq] {lappend out [string map $map $u]}
@@ -126,8 +127,9 @@ set nlvt sky130_fd_pr__nfet_01v8_lvt
 set plvt sky130_fd_pr__pfet_01v8_lvt
 set swap {N1 N2 N2 N1 O1 O2 O2 O1 S1 S2 S2 S1 FA FB FB FA T6 T7 T7 T6}
 
-# ota input pair, common centroid
-dev in $plvt 4.5 2 [pairs cs {{inp d1 inp} {inn d2 inn} {inn d2 inn} {inp d1 inp}}] cs
+# ota input pair, common centroid (ABBA); fingers of 9 um keep the model of the 18 um device, whose G narrower
+# fingers lower by 2 to 6%, and leave no room for dummies, which would hang on d1 and d2
+dev in $plvt 9 2 {d1 inp cs inn d2 inn cs inp d1} cs
 
 # tail, squarer feeds and bias diode, one interdigitated row
 set half {B B T B B FA}
@@ -263,6 +265,7 @@ proc grown {name d} {
     set d [um $d]
     list [expr {$x1 + $ox - $d}] [expr {$y1 + $oy - $d}] [expr {$x2 + $ox + $d}] [expr {$y2 + $oy + $d}]
 }
+# an n-well ring over the deep n-well's edge, tapped on its left side
 proc isolate {name} {
     rect nwell {*}[grown $name 3]
     box values {*}[grown $name 1]
@@ -437,7 +440,8 @@ foreach n {vdd vss vsub inp inn outp outn ib ibc vcm vp vpo_c vpo} {
 }
 
 select top cell
-puts "integ size: [expr {[lindex [box values] 2] - [lindex [box values] 0]}] x [expr {[lindex [box values] 3] - [lindex [box values] 1]}] (5 nm units)"
+lassign [box values] x1 y1 x2 y2
+puts [format "integ: %.2f x %.2f um" [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]]
 save integ
 gds write integ.gds
 quit -noprompt
