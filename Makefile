@@ -42,17 +42,20 @@ clean:
 
 # the main job at tt
 .PHONY: typical test check
-typical: netlists
+typical: netlists layout
 	signoff sim signoff/biquad.toml nominal --corner tt
 
-# the tests, then the whole sign-off; only SIGNOFF PASS is signed off, OPEN means all that fails is pending
-test: netlists
+# the tests, then the whole sign-off of both configurations; only SIGNOFF PASS is signed off, OPEN means all
+# that fails is pending
+test: netlists layout
 	python3 -m pytest -q tests
 	@mkdir -p build
+	signoff run signoff/integ.toml | tee build/signoff_integ.log
 	signoff run signoff/biquad.toml | tee build/signoff.log
 	@echo "signoff/pending: not met or not built yet"
 	@cat signoff/pending
-	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "sign-off failed: $$(tail -n 1 build/signoff.log)"; exit 1; }
+	@for log in build/signoff_integ.log build/signoff.log; do \
+	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "sign-off failed: $$log: $$(tail -n 1 $$log)"; exit 1; }; done
 
 # the drawn integrator: magic draws build/layout/integ.gds (and .mag) from layout/integ.tcl
 .PHONY: layout lvs-netlists layout-png

@@ -1,5 +1,3 @@
-.include integ.spice
-
 .subckt biquad vdd vss iref vc vp inp inn bpp bpn lpp lpn vcm
 xcore vdd vss iref vc vp inp inn bpp bpn lpp lpn vcm vpo1 vpo1 vpo2 vpo2 biquad_core
 .ends biquad

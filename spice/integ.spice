@@ -32,11 +32,4 @@ xmp2 mn vp vss vss sky130_fd_pr__nfet_01v8 L=1.5 W=14.5 nf=1 ad=4.205 as=4.205 p
 * about 5 kOhm keeps the capacitors in the loop with V_P low or open; drawn over the substrate
 xrp1 mp vss vsub sky130_fd_pr__res_high_po_0p35 L=4.2 mult=1 m=1
 xrp2 mn vss vsub sky130_fd_pr__res_high_po_0p35 L=4.2 mult=1 m=1
-
-* estimated wiring, replaced by the extracted layout
-cw_outp outp vss 40f
-cw_outn outn vss 40f
-cw_mp mp vss 30f
-cw_mn mn vss 30f
-cw_vpo vpo vss 15f
 .ends integ
