@@ -89,3 +89,47 @@ Integration into the biquad (biquad benches, tt)
 6. **A transient bench lost its input common-mode offset.** Cause: nominal's and tuned's step sources started
    their PWL at 0 V, so the crossing runs with the input CM at vcm +-50 mV ran at vcm in the transient.
    Fix: the PWL levels carry vi_cm.
+
+Second pass: five corners and the drawn integrator
+--------------------------------------------------
+
+bias (scratch decks at each corner, then tune and biasloop through ``signoff sim``)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+1. **The tuning window was spent by the corner spread.** With I0 = V_C/54 kOhm the first cut needed
+   V_C = 1.438 V at ss_hot and 0.397 V at ff_cold. Cause: a transfer through the origin leaves f0
+   proportional to V_C, so the 3.5:1 spread of G/C over the corners takes the whole window. Fix: I0 =
+   (V_C - V_0)/R with V_0 about 0.32 V, set by a ratio of like resistors times an nfet diode voltage, so that
+   V_0 does not move with the poly. The first slope (40 kOhm) put the tuned V_C at 0.60..1.35 V; 33.5 kOhm
+   puts it at 0.571..1.166 V.
+2. **A V_0 taken from iref and the poly was rejected.** It needs about 0.4 V, which becomes 0.46 V at ss_hot
+   and leaves the filter unbiased at V_C = 0.4 V.
+3. **The V_C amplifier's tail in triode at ss_cold.** M11 had 60..94 mV of V_SD against a V_DSsat of 152 mV.
+   Fix: V_C divided by 8 instead of 4. At ss_cold, V_C = 1.4 V, M11 now has 229 mV at 1.62 V; I0 is 28.84,
+   28.89, 28.93, 28.97 and 29.01 uA at 1.58, 1.60, 1.62, 1.64 and 1.66 V (0.29% per 40 mV).
+4. **The vcm reference spread 0.434..0.566 V over the res corners.** Cause: iref times a 1.41 um poly
+   resistor, which moves -16..+17% at the locked res corners (the first note on bias said -3..+4%, from the
+   process section alone). Fix: two thirds of the nfet diode voltage, 0.492..0.512 V over the five corners.
+5. **The vcm port set the inner common mode.** Fix: the cmfb references sit on vcmi, which only gates load;
+   the port is a follower copy at 6 uA (4 uA let the port swing 33 mV under 2 uA). 2 uA into or out of the port
+   moves vcmi by 1.7 uV at most.
+6. **An open vp held its last voltage.** Fix: M19 pulls about 0.08 uA from vp, taken from iref; an open vp
+   falls from 1.8 V to 0.1 V in about 13 us in the biquad at tt.
+
+integ layout (``make layout``, ``signoff run signoff/integ.toml``)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+1. **Bodies untied in LVS.** The body pin started 25 nm outside the ring's metal1. Fix: it starts 0.5 um
+   inside.
+2. **N-well spacing.** Same-net wells 1 um apart still break the 1.27 um rule. Fix: 2 um gaps.
+3. **MIM clearance.** MIM to unrelated metal3 under 1.34 um. Fix: a wider gap between the capacitor rows, the
+   side joins moved out.
+4. **d1 and d2 at 173 and 194 fF.** Cause: tracks ran out to spines right of the rows. Fix: spines over the
+   rows, diode drains joined in place, a spare track between d1 and d2 (73 and 77 fF).
+5. **G 5.8% low, f0 0.886 MHz.** Cause: input fingers of 4.5 um fall in another model bin than the
+   schematic's 18 um device. Fix: 9 um fingers (G 62.90 uS extracted against 62.77 on the schematic).
+6. **Squarer tail fingers of 0.625 um drawn as 0.63 um**, 0.8% off, close to LVS's 1% tolerance. Fix: the
+   schematic's 1.25 um fingers.
+7. **Extraction adds about 450 fF from each top plate to its bottom plate** (metal4 over metal3 across the MIM
+   area), 4.5% of C, on top of the MIM model. It is likely an overestimate, since the MIM top plate lies between
+   the two metals; it is kept, which lowers f0 at a given V_C and is the pessimistic side for the tuning window.
