@@ -4,19 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {ota_damp: the damping transconductor gm3 of ardentbiquad, G/20.} -100 -400 0 0 0.3 0.3 {}
-T {The input stage (pair, squarer, followers, mirror diodes, replica) is that of ota, unit for unit,} -100 -380 0 0 0.3 0.3 {}
-T {so it loads its inputs as ota does; the output mirrors and the output sources are 1/20 of ota's.} -100 -360 0 0 0.3 0.3 {}
-T {NMOS (LVT) mirrors take the pair's drain currents to the outputs; their pole is the designed lag.} -100 -340 0 0 0.3 0.3 {}
-T {Ports: vdd vss inp inn outp outn ib vpo vpr} -100 -320 0 0 0.3 0.3 {}
-T {  ib  (in)  the bias block sinks I0 (13 uA at tt for 1 MHz) from this port (PMOS diode MB0 to vdd).} -100 -300 0 0 0.3 0.3 {}
-T {  vpo (in)  gate of the output PMOS sources: the CMFB drives it, or it is tied to vpr.} -100 -280 0 0 0.3 0.3 {}
-T {  vpr (out) gate of the replica PMOS diode MRP, which carries I_T/20 from the replica sinks MR1/MR2:} -100 -260 0 0 0.3 0.3 {}
-T {            vpo = vpr gives output sources that match the NMOS sinks. This replaces} -100 -240 0 0 0.3 0.3 {}
-T {            architecture.md's fixed output-source bias from the bias block for gm_i and gm3.} -100 -220 0 0 0.3 0.3 {}
-T {Sign: v(inp) > v(inn) drives current OUT of outp into its load (outp rises on a capacitor)} -100 -200 0 0 0.3 0.3 {}
-T {      and INTO outn. G = output current per side / half the differential input.} -100 -180 0 0 0.3 0.3 {}
-T {Inputs and outputs near 0.5 V common mode.} -100 -160 0 0 0.3 0.3 {}
 C {iopin.sym} -100 -60 0 0 {name=p1 lab=vdd}
 C {iopin.sym} 0 -60 0 0 {name=p2 lab=vss}
 C {iopin.sym} 50 -60 0 0 {name=p10 lab=vsub}
@@ -32,7 +19,7 @@ C {lab_pin.sym} 20 170 0 1 {name=l100 sig_type=std_logic lab=cs}
 C {lab_pin.sym} 20 230 0 1 {name=l101 sig_type=std_logic lab=d1}
 C {lab_pin.sym} -20 200 0 0 {name=l102 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 200 0 1 {name=l103 sig_type=std_logic lab=cs}
-T {M1: input pair, inp side: W/L 9 gives g_m = G = 62.8 uS at 6.7 uA (overdrive about 0.2 V); 36 um^2 for offset (about 2 mV sigma); well on cs (R6)} -20 245 0 0 0.2 0.2 {}
+T {M1: input pair: W/L 9 gives g_m = G = 62.8 uS at 6.7 uA; 36 um^2 for offset; well on cs} -20 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 200 0 0 {name=M2 L=2 W=18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 170 0 1 {name=l104 sig_type=std_logic lab=cs}
 C {lab_pin.sym} 320 230 0 1 {name=l105 sig_type=std_logic lab=d2}
@@ -45,18 +32,18 @@ C {lab_pin.sym} 620 230 0 1 {name=l109 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 580 200 0 0 {name=l110 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 620 200 0 1 {name=l111 sig_type=std_logic lab=vdd}
 T {MB0: I0 diode: 16 units of 0.81 uA at I0 = 13 uA; W/L 1.25 keeps V_SD,sat low for the tail and follower sources} 580 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 200 0 0 {name=MT1 L=2 W=2.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 200 0 0 {name=MT1 L=2 W=2.5 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 170 0 1 {name=l112 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 230 0 1 {name=l113 sig_type=std_logic lab=cs}
 C {lab_pin.sym} 880 200 0 0 {name=l114 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 920 200 0 1 {name=l115 sig_type=std_logic lab=vdd}
-T {MT1: fixed part of the tail: 4 units of I0/16 (3.3 uA); tail = this + squarer copy = 13.4 uA at tt} 880 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 380 0 0 {name=MT2 L=0.5 W=1.25 nf=1 mult=11 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {MT1: fixed part of the tail: 5 units of I0/16; with MT2 sets G = 62 uS at I0 = 13 uA} 880 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 380 0 0 {name=MT2 L=0.5 W=1.25 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 350 0 1 {name=l116 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 410 0 1 {name=l117 sig_type=std_logic lab=cs}
 C {lab_pin.sym} -20 380 0 0 {name=l118 sig_type=std_logic lab=gsq}
 C {lab_pin.sym} 20 380 0 1 {name=l119 sig_type=std_logic lab=vdd}
-T {MT2: squarer copy into the tail: 11 units over MPD's 2, after x2 in MQM: about 10 uA DC; count set for least THD; L = 0.5 keeps gsq fast (L = 1: 7 deg at 2 MHz, THD 0.3 pct)} -20 425 0 0 0.2 0.2 {}
+T {MT2: squarer copy into the tail: 10 units over MPD's 2; count set for the flattest G against amplitude at 1 MHz with 10 pF loads; L = 0.5 keeps gsq fast} -20 425 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 380 0 0 {name=MFA L=2 W=2.5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 350 0 1 {name=l120 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 410 0 1 {name=l121 sig_type=std_logic lab=spa}
@@ -71,13 +58,13 @@ C {lab_pin.sym} 620 380 0 1 {name=l127 sig_type=std_logic lab=vdd}
 T {MFB: follower-b source: I0/8} 580 425 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 380 0 0 {name=MLA L=4 W=2 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 350 0 1 {name=l128 sig_type=std_logic lab=spa}
-C {lab_pin.sym} 920 410 0 1 {name=l129 sig_type=std_logic lab=vnc}
+C {lab_pin.sym} 920 410 0 1 {name=l129 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 880 380 0 0 {name=l130 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 920 380 0 1 {name=l131 sig_type=std_logic lab=spa}
-T {MLA: follower a: spa = inp + V_SG; 4 units so the squarer takes 1/5 of its current; well on spa; drain feeds vnc} 880 425 0 0 0.2 0.2 {}
+T {MLA: follower a: spa = inp + V_SG; 4 units so the squarer takes 1/5 of its current; well on spa; drain on vss, so vnc is free of the squarer} 880 425 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 560 0 0 {name=MLB L=4 W=2 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 530 0 1 {name=l132 sig_type=std_logic lab=spb}
-C {lab_pin.sym} 20 590 0 1 {name=l133 sig_type=std_logic lab=vnc}
+C {lab_pin.sym} 20 590 0 1 {name=l133 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 560 0 0 {name=l134 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 20 560 0 1 {name=l135 sig_type=std_logic lab=spb}
 T {MLB: follower b: spb = inn + V_SG; matched to MLA} -20 605 0 0 0.2 0.2 {}
@@ -111,48 +98,48 @@ C {lab_pin.sym} 320 770 0 1 {name=l153 sig_type=std_logic lab=gsq}
 C {lab_pin.sym} 280 740 0 0 {name=l154 sig_type=std_logic lab=gsq}
 C {lab_pin.sym} 320 740 0 1 {name=l155 sig_type=std_logic lab=vdd}
 T {MPD: squarer PMOS diode, 2 units: MT2 copies it} 280 785 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 740 0 0 {name=MN1 L=1.75 W=0.75 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 740 0 0 {name=MN1 L=1 W=0.42 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 710 0 1 {name=l156 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 620 770 0 1 {name=l157 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 580 740 0 0 {name=l158 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 620 740 0 1 {name=l159 sig_type=std_logic lab=vsub}
-T {MN1: mirror diode, inp side: 20 units, 26 um^2; g_m/C_gg of the mirror sets the designed lag, 0.026 rad at 1 MHz with the cascode node} 580 785 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 740 0 0 {name=MN2 L=1.75 W=0.75 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {MN1: mirror diode: 5 units W/L 0.42, overdrive about 0.15 V: half the g_m of a weakly inverted mirror (noise), small gate area (lag)} 580 785 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 740 0 0 {name=MN2 L=1 W=0.42 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 710 0 1 {name=l160 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 920 770 0 1 {name=l161 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 880 740 0 0 {name=l162 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 920 740 0 1 {name=l163 sig_type=std_logic lab=vsub}
 T {MN2: mirror diode, inn side} 880 785 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 920 0 0 {name=MO1 L=1.75 W=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 920 0 0 {name=MO1 L=1 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 890 0 1 {name=l164 sig_type=std_logic lab=on1}
-C {lab_pin.sym} 20 950 0 1 {name=l165 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 950 0 1 {name=l165 sig_type=std_logic lab=mo1a}
 C {lab_pin.sym} -20 920 0 0 {name=l166 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 20 920 0 1 {name=l167 sig_type=std_logic lab=vsub}
-T {MO1: output mirror to outp: 1/20 of the diode: gm3 = G/20 (Q-hat = 20)} -20 965 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 920 0 0 {name=MO2 L=1.75 W=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {MO1: output mirror: a stack of 4 units (MO1A..MO1C below) of W 0.45, which measures 1/20 of the diode: gm3 = G/20} -20 965 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 920 0 0 {name=MO2 L=1 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 890 0 1 {name=l168 sig_type=std_logic lab=on2}
-C {lab_pin.sym} 320 950 0 1 {name=l169 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 950 0 1 {name=l169 sig_type=std_logic lab=mo2a}
 C {lab_pin.sym} 280 920 0 0 {name=l170 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 320 920 0 1 {name=l171 sig_type=std_logic lab=vsub}
-T {MO2: output mirror to outn} 280 965 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 920 0 0 {name=MK1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {MO2: output mirror, outn} 280 965 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 920 0 0 {name=MK1 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 890 0 1 {name=l172 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 620 950 0 1 {name=l173 sig_type=std_logic lab=on1}
 C {lab_pin.sym} 580 920 0 0 {name=l174 sig_type=std_logic lab=vnc}
 C {lab_pin.sym} 620 920 0 1 {name=l175 sig_type=std_logic lab=vsub}
-T {MK1: NMOS cascode, 1 units: R_out; W/L 4 per unit for a low V_GS, so that vnc can stay low for the followers and MO1 keeps V_DS near 0.2 V} 580 965 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 920 0 0 {name=MK2 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {MK1: NMOS cascode: one MK unit; W/L 8 per unit for a low V_GS; L = 0.5 keeps the on1 node fast (lag)} 580 965 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 920 0 0 {name=MK2 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 890 0 1 {name=l176 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 920 950 0 1 {name=l177 sig_type=std_logic lab=on2}
 C {lab_pin.sym} 880 920 0 0 {name=l178 sig_type=std_logic lab=vnc}
 C {lab_pin.sym} 920 920 0 1 {name=l179 sig_type=std_logic lab=vsub}
 T {MK2: NMOS cascode, outn} 880 965 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1100 0 0 {name=MFD L=3 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1100 0 0 {name=MFD L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1070 0 1 {name=l180 sig_type=std_logic lab=vnc}
 C {lab_pin.sym} 20 1130 0 1 {name=l181 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 1100 0 0 {name=l182 sig_type=std_logic lab=vnc}
 C {lab_pin.sym} 20 1100 0 1 {name=l183 sig_type=std_logic lab=vsub}
-T {MFD: vnc diode: both followers' drain currents (about 2.6 uA), no extra current; L balances MO's V_DS against the followers' at ff_hot} -20 1145 0 0 0.2 0.2 {}
+T {MFD: vnc diode on MFC: W/L 1/40 gives vnc = V_T + 0.3 V, which holds MO and MK each 50 mV above V_DSsat at the output's lowest; a long L lets vnc fall less than V_T when hot} -20 1145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1100 0 0 {name=MS1 L=1.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 1070 0 1 {name=l184 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 1130 0 1 {name=l185 sig_type=std_logic lab=xp}
@@ -177,19 +164,19 @@ C {lab_pin.sym} 20 1310 0 1 {name=l197 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -20 1280 0 0 {name=l198 sig_type=std_logic lab=sqd}
 C {lab_pin.sym} 20 1280 0 1 {name=l199 sig_type=std_logic lab=vdd}
 T {MC2: PMOS cascode, outn} -20 1325 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1280 0 0 {name=MR1 L=1.75 W=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1280 0 0 {name=MR1 L=1 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 1250 0 1 {name=l200 sig_type=std_logic lab=rn}
-C {lab_pin.sym} 320 1310 0 1 {name=l201 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 1310 0 1 {name=l201 sig_type=std_logic lab=mr1a}
 C {lab_pin.sym} 280 1280 0 0 {name=l202 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 320 1280 0 1 {name=l203 sig_type=std_logic lab=vsub}
-T {MR1: replica sink, one unit from each diode: I_T/20 = 0.65 uA, follows the CM current only} 280 1325 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1280 0 0 {name=MR2 L=1.75 W=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {MR1: replica sink: top of a stack of 4 units of W 0.45 (MR1A..MR1C below), I_T/40 per side as measured; follows the common-mode current only} 280 1325 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1280 0 0 {name=MR2 L=1 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 1250 0 1 {name=l204 sig_type=std_logic lab=rn}
-C {lab_pin.sym} 620 1310 0 1 {name=l205 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 1310 0 1 {name=l205 sig_type=std_logic lab=mr2a}
 C {lab_pin.sym} 580 1280 0 0 {name=l206 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 620 1280 0 1 {name=l207 sig_type=std_logic lab=vsub}
-T {MR2: replica sink, inn side} 580 1325 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 1280 0 0 {name=MRK L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {MR2: replica sink, inn side, stacked as MR1} 580 1325 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 1280 0 0 {name=MRK L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 1250 0 1 {name=l208 sig_type=std_logic lab=vpr}
 C {lab_pin.sym} 920 1310 0 1 {name=l209 sig_type=std_logic lab=rn}
 C {lab_pin.sym} 880 1280 0 0 {name=l210 sig_type=std_logic lab=vnc}
@@ -201,3 +188,101 @@ C {lab_pin.sym} 20 1490 0 1 {name=l213 sig_type=std_logic lab=vpr}
 C {lab_pin.sym} -20 1460 0 0 {name=l214 sig_type=std_logic lab=vpr}
 C {lab_pin.sym} 20 1460 0 1 {name=l215 sig_type=std_logic lab=vdd}
 T {MRP: replica diode: 2 output-source units carry I_T/20, so vpo = vpr matches MO; no cascode (V_SD = V_SG)} -20 1505 0 0 0.2 0.2 {}
+T {ota_damp: damping transconductor gm3, G/20; input stage, tail and bias unit for unit those of ota, output mirrors and sources 1/20} -100 -400 0 0 0.3 0.3 {}
+T {ports: vdd vss vsub inp inn outp outn ib vpo vpr; ib sinks I0 (13 uA at tt for 1 MHz), vpo gates the output sources,} -100 -380 0 0 0.3 0.3 {}
+T {vpr is the replica gate that gives matched output sources when tied to vpo; v(inp) > v(inn) drives current out of outp} -100 -360 0 0 0.3 0.3 {}
+T {tail = MT1 (fixed) + MT2 (squarer copy, grows with v_d^2): the pair keeps its overdrive and i1 - i2 stays linear in v_d} -100 -340 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1640 0 0 {name=MR1A L=1 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1610 0 1 {name=l301 sig_type=std_logic lab=mr1a}
+C {lab_pin.sym} 20 1670 0 1 {name=l302 sig_type=std_logic lab=mr1b}
+C {lab_pin.sym} -20 1640 0 0 {name=l303 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 20 1640 0 1 {name=l304 sig_type=std_logic lab=vsub}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1640 0 0 {name=MR1B L=1 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 1610 0 1 {name=l305 sig_type=std_logic lab=mr1b}
+C {lab_pin.sym} 320 1670 0 1 {name=l306 sig_type=std_logic lab=mr1c}
+C {lab_pin.sym} 280 1640 0 0 {name=l307 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 320 1640 0 1 {name=l308 sig_type=std_logic lab=vsub}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1640 0 0 {name=MR1C L=1 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 1610 0 1 {name=l309 sig_type=std_logic lab=mr1c}
+C {lab_pin.sym} 620 1670 0 1 {name=l310 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 580 1640 0 0 {name=l311 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 620 1640 0 1 {name=l312 sig_type=std_logic lab=vsub}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1820 0 0 {name=MR2A L=1 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1790 0 1 {name=l313 sig_type=std_logic lab=mr2a}
+C {lab_pin.sym} 20 1850 0 1 {name=l314 sig_type=std_logic lab=mr2b}
+C {lab_pin.sym} -20 1820 0 0 {name=l315 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 20 1820 0 1 {name=l316 sig_type=std_logic lab=vsub}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1820 0 0 {name=MR2B L=1 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 1790 0 1 {name=l317 sig_type=std_logic lab=mr2b}
+C {lab_pin.sym} 320 1850 0 1 {name=l318 sig_type=std_logic lab=mr2c}
+C {lab_pin.sym} 280 1820 0 0 {name=l319 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 320 1820 0 1 {name=l320 sig_type=std_logic lab=vsub}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1820 0 0 {name=MR2C L=1 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 1790 0 1 {name=l321 sig_type=std_logic lab=mr2c}
+C {lab_pin.sym} 620 1850 0 1 {name=l322 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 580 1820 0 0 {name=l323 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 620 1820 0 1 {name=l324 sig_type=std_logic lab=vsub}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2000 0 0 {name=MO1A L=1 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1970 0 1 {name=l325 sig_type=std_logic lab=mo1a}
+C {lab_pin.sym} 20 2030 0 1 {name=l326 sig_type=std_logic lab=mo1b}
+C {lab_pin.sym} -20 2000 0 0 {name=l327 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 20 2000 0 1 {name=l328 sig_type=std_logic lab=vsub}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 2000 0 0 {name=MO1B L=1 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 1970 0 1 {name=l329 sig_type=std_logic lab=mo1b}
+C {lab_pin.sym} 320 2030 0 1 {name=l330 sig_type=std_logic lab=mo1c}
+C {lab_pin.sym} 280 2000 0 0 {name=l331 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 320 2000 0 1 {name=l332 sig_type=std_logic lab=vsub}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 2000 0 0 {name=MO1C L=1 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 1970 0 1 {name=l333 sig_type=std_logic lab=mo1c}
+C {lab_pin.sym} 620 2030 0 1 {name=l334 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 580 2000 0 0 {name=l335 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 620 2000 0 1 {name=l336 sig_type=std_logic lab=vsub}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2180 0 0 {name=MO2A L=1 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 2150 0 1 {name=l337 sig_type=std_logic lab=mo2a}
+C {lab_pin.sym} 20 2210 0 1 {name=l338 sig_type=std_logic lab=mo2b}
+C {lab_pin.sym} -20 2180 0 0 {name=l339 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 20 2180 0 1 {name=l340 sig_type=std_logic lab=vsub}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 2180 0 0 {name=MO2B L=1 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 2150 0 1 {name=l341 sig_type=std_logic lab=mo2b}
+C {lab_pin.sym} 320 2210 0 1 {name=l342 sig_type=std_logic lab=mo2c}
+C {lab_pin.sym} 280 2180 0 0 {name=l343 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 320 2180 0 1 {name=l344 sig_type=std_logic lab=vsub}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 2180 0 0 {name=MO2C L=1 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 2150 0 1 {name=l345 sig_type=std_logic lab=mo2c}
+C {lab_pin.sym} 620 2210 0 1 {name=l346 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 580 2180 0 0 {name=l347 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 620 2180 0 1 {name=l348 sig_type=std_logic lab=vsub}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1640 0 0 {name=MFC L=4 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 920 1610 0 1 {name=l349 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 1670 0 1 {name=l350 sig_type=std_logic lab=vnc}
+C {lab_pin.sym} 880 1640 0 0 {name=l351 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 920 1640 0 1 {name=l352 sig_type=std_logic lab=vdd}
+T {MFC: vnc bias: an MB0 unit at twice the length, about I0/32} 880 1685 0 0 0.2 0.2 {}
+C {capa.sym} 0 2400 0 0 {name=CW1 m=1 value=15f footprint=1206 device="wire estimate" lvs_ignore=open}
+C {lab_pin.sym} 0 2370 0 1 {name=l353 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 0 2430 0 1 {name=l354 sig_type=std_logic lab=vss}
+C {capa.sym} 100 2400 0 0 {name=CW2 m=1 value=15f footprint=1206 device="wire estimate" lvs_ignore=open}
+C {lab_pin.sym} 100 2370 0 1 {name=l355 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 100 2430 0 1 {name=l356 sig_type=std_logic lab=vss}
+C {capa.sym} 200 2400 0 0 {name=CW3 m=1 value=10f footprint=1206 device="wire estimate" lvs_ignore=open}
+C {lab_pin.sym} 200 2370 0 1 {name=l357 sig_type=std_logic lab=vnc}
+C {lab_pin.sym} 200 2430 0 1 {name=l358 sig_type=std_logic lab=vss}
+C {capa.sym} 300 2400 0 0 {name=CW4 m=1 value=10f footprint=1206 device="wire estimate" lvs_ignore=open}
+C {lab_pin.sym} 300 2370 0 1 {name=l359 sig_type=std_logic lab=cs}
+C {lab_pin.sym} 300 2430 0 1 {name=l360 sig_type=std_logic lab=vss}
+C {capa.sym} 400 2400 0 0 {name=CW5 m=1 value=5f footprint=1206 device="wire estimate" lvs_ignore=open}
+C {lab_pin.sym} 400 2370 0 1 {name=l361 sig_type=std_logic lab=gsq}
+C {lab_pin.sym} 400 2430 0 1 {name=l362 sig_type=std_logic lab=vss}
+C {capa.sym} 500 2400 0 0 {name=CW6 m=1 value=10f footprint=1206 device="wire estimate" lvs_ignore=open}
+C {lab_pin.sym} 500 2370 0 1 {name=l363 sig_type=std_logic lab=sqd}
+C {lab_pin.sym} 500 2430 0 1 {name=l364 sig_type=std_logic lab=vss}
+C {capa.sym} 600 2400 0 0 {name=CW7 m=1 value=10f footprint=1206 device="wire estimate" lvs_ignore=open}
+C {lab_pin.sym} 600 2370 0 1 {name=l365 sig_type=std_logic lab=vpr}
+C {lab_pin.sym} 600 2430 0 1 {name=l366 sig_type=std_logic lab=vss}
+C {capa.sym} 700 2400 0 0 {name=CW8 m=1 value=5f footprint=1206 device="wire estimate" lvs_ignore=open}
+C {lab_pin.sym} 700 2370 0 1 {name=l367 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 700 2430 0 1 {name=l368 sig_type=std_logic lab=vss}
+C {capa.sym} 800 2400 0 0 {name=CW9 m=1 value=5f footprint=1206 device="wire estimate" lvs_ignore=open}
+C {lab_pin.sym} 800 2370 0 1 {name=l369 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 800 2430 0 1 {name=l370 sig_type=std_logic lab=vss}
+T {CW1..CW9: estimated wiring, about 0.2 fF per um; dropped from the LVS netlist (lvs_ignore)} -100 2460 0 0 0.2 0.2 {}
