@@ -98,25 +98,25 @@ C {lab_pin.sym} 320 770 0 1 {name=l153 sig_type=std_logic lab=gsq}
 C {lab_pin.sym} 280 740 0 0 {name=l154 sig_type=std_logic lab=gsq}
 C {lab_pin.sym} 320 740 0 1 {name=l155 sig_type=std_logic lab=vdd}
 T {MPD: squarer PMOS diode, 2 units: MT2 copies it} 280 785 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 740 0 0 {name=MN1 L=1.75 W=0.735 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 740 0 0 {name=MN1 L=1 W=0.42 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 710 0 1 {name=l156 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 620 770 0 1 {name=l157 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 580 740 0 0 {name=l158 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 620 740 0 1 {name=l159 sig_type=std_logic lab=vsub}
-T {MN1: mirror diode: 5 units of W/L 0.42, about half the g_m of a weakly inverted mirror at 6.5 uA (noise); L 1.75 sets the lag near 0.017 rad with the wiring and keeps flicker down} 580 785 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 740 0 0 {name=MN2 L=1.75 W=0.735 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {MN1: mirror diode: 5 units W/L 0.42, overdrive about 0.15 V: half the g_m of a weakly inverted mirror (noise), small gate area (lag)} 580 785 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 740 0 0 {name=MN2 L=1 W=0.42 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 710 0 1 {name=l160 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 920 770 0 1 {name=l161 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 880 740 0 0 {name=l162 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 920 740 0 1 {name=l163 sig_type=std_logic lab=vsub}
 T {MN2: mirror diode, inn side} 880 785 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 920 0 0 {name=MO1 L=1.75 W=0.735 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 920 0 0 {name=MO1 L=1 W=0.42 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 890 0 1 {name=l164 sig_type=std_logic lab=on1}
 C {lab_pin.sym} 20 950 0 1 {name=l165 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 920 0 0 {name=l166 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 20 920 0 1 {name=l167 sig_type=std_logic lab=vsub}
 T {MO1: output mirror: the diode's units, 1:1} -20 965 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 920 0 0 {name=MO2 L=1.75 W=0.735 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 920 0 0 {name=MO2 L=1 W=0.42 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 890 0 1 {name=l168 sig_type=std_logic lab=on2}
 C {lab_pin.sym} 320 950 0 1 {name=l169 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 920 0 0 {name=l170 sig_type=std_logic lab=d2}
@@ -134,12 +134,12 @@ C {lab_pin.sym} 920 950 0 1 {name=l177 sig_type=std_logic lab=on2}
 C {lab_pin.sym} 880 920 0 0 {name=l178 sig_type=std_logic lab=vnc}
 C {lab_pin.sym} 920 920 0 1 {name=l179 sig_type=std_logic lab=vsub}
 T {MK2: NMOS cascode, outn} 880 965 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1100 0 0 {name=MFD L=20 W=0.48 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1100 0 0 {name=MFD L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1070 0 1 {name=l180 sig_type=std_logic lab=vnc}
 C {lab_pin.sym} 20 1130 0 1 {name=l181 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 1100 0 0 {name=l182 sig_type=std_logic lab=vnc}
 C {lab_pin.sym} 20 1100 0 1 {name=l183 sig_type=std_logic lab=vsub}
-T {MFD: vnc diode on MFC: W/L 1/42 gives vnc about V_T + 0.35 V, which holds MO and MK each 50 mV above V_DSsat at the output's lowest; a long L lets vnc fall less than V_T when hot} -20 1145 0 0 0.2 0.2 {}
+T {MFD: vnc diode on MFC: W/L 1/40 gives vnc = V_T + 0.3 V, which holds MO and MK each 50 mV above V_DSsat at the output's lowest; a long L lets vnc fall less than V_T when hot} -20 1145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1100 0 0 {name=MS1 L=1.5 W=0.5 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 1070 0 1 {name=l184 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 1130 0 1 {name=l185 sig_type=std_logic lab=xp}
@@ -164,13 +164,13 @@ C {lab_pin.sym} 20 1310 0 1 {name=l197 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -20 1280 0 0 {name=l198 sig_type=std_logic lab=sqd}
 C {lab_pin.sym} 20 1280 0 1 {name=l199 sig_type=std_logic lab=vdd}
 T {MC2: PMOS cascode, outn} -20 1325 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1280 0 0 {name=MR1 L=1.75 W=0.79 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1280 0 0 {name=MR1 L=1 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 1250 0 1 {name=l200 sig_type=std_logic lab=rn}
 C {lab_pin.sym} 320 1310 0 1 {name=l201 sig_type=std_logic lab=mr1a}
 C {lab_pin.sym} 280 1280 0 0 {name=l202 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 320 1280 0 1 {name=l203 sig_type=std_logic lab=vsub}
-T {MR1: replica sink: top of a stack of 4 units of W 0.79 (MR1A..MR1C below), I_T/40 per side as measured; follows the common-mode current only} 280 1325 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1280 0 0 {name=MR2 L=1.75 W=0.79 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {MR1: replica sink: top of a stack of 4 units of W 0.45 (MR1A..MR1C below), I_T/40 per side as measured; follows the common-mode current only} 280 1325 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1280 0 0 {name=MR2 L=1 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 1250 0 1 {name=l204 sig_type=std_logic lab=rn}
 C {lab_pin.sym} 620 1310 0 1 {name=l205 sig_type=std_logic lab=mr2a}
 C {lab_pin.sym} 580 1280 0 0 {name=l206 sig_type=std_logic lab=d2}
@@ -192,32 +192,32 @@ T {ota: linearized fully differential transconductor (gm_i, gm1, gm2)} -100 -400
 T {ports: vdd vss vsub inp inn outp outn ib vpo vpr; ib sinks I0 (13 uA at tt for 1 MHz), vpo gates the output sources,} -100 -380 0 0 0.3 0.3 {}
 T {vpr is the replica gate that gives matched output sources when tied to vpo; v(inp) > v(inn) drives current out of outp} -100 -360 0 0 0.3 0.3 {}
 T {tail = MT1 (fixed) + MT2 (squarer copy, grows with v_d^2): the pair keeps its overdrive and i1 - i2 stays linear in v_d} -100 -340 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1640 0 0 {name=MR1A L=1.75 W=0.79 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1640 0 0 {name=MR1A L=1 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1610 0 1 {name=l301 sig_type=std_logic lab=mr1a}
 C {lab_pin.sym} 20 1670 0 1 {name=l302 sig_type=std_logic lab=mr1b}
 C {lab_pin.sym} -20 1640 0 0 {name=l303 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 20 1640 0 1 {name=l304 sig_type=std_logic lab=vsub}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1640 0 0 {name=MR1B L=1.75 W=0.79 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1640 0 0 {name=MR1B L=1 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 1610 0 1 {name=l305 sig_type=std_logic lab=mr1b}
 C {lab_pin.sym} 320 1670 0 1 {name=l306 sig_type=std_logic lab=mr1c}
 C {lab_pin.sym} 280 1640 0 0 {name=l307 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 320 1640 0 1 {name=l308 sig_type=std_logic lab=vsub}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1640 0 0 {name=MR1C L=1.75 W=0.79 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1640 0 0 {name=MR1C L=1 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 1610 0 1 {name=l309 sig_type=std_logic lab=mr1c}
 C {lab_pin.sym} 620 1670 0 1 {name=l310 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 580 1640 0 0 {name=l311 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 620 1640 0 1 {name=l312 sig_type=std_logic lab=vsub}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1820 0 0 {name=MR2A L=1.75 W=0.79 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1820 0 0 {name=MR2A L=1 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1790 0 1 {name=l313 sig_type=std_logic lab=mr2a}
 C {lab_pin.sym} 20 1850 0 1 {name=l314 sig_type=std_logic lab=mr2b}
 C {lab_pin.sym} -20 1820 0 0 {name=l315 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 20 1820 0 1 {name=l316 sig_type=std_logic lab=vsub}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1820 0 0 {name=MR2B L=1.75 W=0.79 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1820 0 0 {name=MR2B L=1 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 1790 0 1 {name=l317 sig_type=std_logic lab=mr2b}
 C {lab_pin.sym} 320 1850 0 1 {name=l318 sig_type=std_logic lab=mr2c}
 C {lab_pin.sym} 280 1820 0 0 {name=l319 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 320 1820 0 1 {name=l320 sig_type=std_logic lab=vsub}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1820 0 0 {name=MR2C L=1.75 W=0.79 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1820 0 0 {name=MR2C L=1 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 1790 0 1 {name=l321 sig_type=std_logic lab=mr2c}
 C {lab_pin.sym} 620 1850 0 1 {name=l322 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 580 1820 0 0 {name=l323 sig_type=std_logic lab=d2}
