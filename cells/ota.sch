@@ -103,7 +103,7 @@ C {lab_pin.sym} 620 710 0 1 {name=l156 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 620 770 0 1 {name=l157 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 580 740 0 0 {name=l158 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 620 740 0 1 {name=l159 sig_type=std_logic lab=vsub}
-T {MN1: mirror diode: 5 units W/L 0.42, overdrive about 0.15 V: half the g_m of a weakly inverted mirror (noise), small gate area (lag)} 580 785 0 0 0.2 0.2 {}
+T {MN1: mirror diode: 5 units of W/L 0.42, about half the g_m of a weakly inverted mirror at 6.5 uA (noise); L 1.75 sets the lag near 0.017 rad with the wiring and keeps flicker down} 580 785 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 740 0 0 {name=MN2 L=1 W=0.42 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 710 0 1 {name=l160 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 920 770 0 1 {name=l161 sig_type=std_logic lab=vss}
@@ -139,7 +139,7 @@ C {lab_pin.sym} 20 1070 0 1 {name=l180 sig_type=std_logic lab=vnc}
 C {lab_pin.sym} 20 1130 0 1 {name=l181 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 1100 0 0 {name=l182 sig_type=std_logic lab=vnc}
 C {lab_pin.sym} 20 1100 0 1 {name=l183 sig_type=std_logic lab=vsub}
-T {MFD: vnc diode on MFC: W/L 1/40 gives vnc = V_T + 0.3 V, which holds MO and MK each 50 mV above V_DSsat at the output's lowest; a long L lets vnc fall less than V_T when hot} -20 1145 0 0 0.2 0.2 {}
+T {MFD: vnc diode on MFC: W/L 1/40 gives vnc about V_T + 0.33 V, which holds MO and MK each 50 mV above V_DSsat at the output's lowest; a long L lets vnc fall less than V_T when hot} -20 1145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1100 0 0 {name=MS1 L=1.5 W=0.5 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 1070 0 1 {name=l184 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 1130 0 1 {name=l185 sig_type=std_logic lab=xp}
@@ -152,13 +152,13 @@ C {lab_pin.sym} 620 1130 0 1 {name=l189 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 580 1100 0 0 {name=l190 sig_type=std_logic lab=vpo}
 C {lab_pin.sym} 620 1100 0 1 {name=l191 sig_type=std_logic lab=vdd}
 T {MS2: output source for outn} 580 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1100 0 0 {name=MC1 L=0.5 W=0.5 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1100 0 0 {name=MC1 L=1 W=1 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 1070 0 1 {name=l192 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 920 1130 0 1 {name=l193 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 880 1100 0 0 {name=l194 sig_type=std_logic lab=sqd}
 C {lab_pin.sym} 920 1100 0 1 {name=l195 sig_type=std_logic lab=vdd}
-T {MC1: PMOS cascode: R_out; gate on sqd (V_GS of MQD, about 0.5 V), which leaves MS1 0.3 V at ss_cold} 880 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1280 0 0 {name=MC2 L=0.5 W=0.5 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {MC1: PMOS cascode: L = 1 (W/L 1 per unit) for R_out, about 25 MOhm per side; gate on sqd (V_GS of MQD, about 0.5 V)} 880 1145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1280 0 0 {name=MC2 L=1 W=1 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1250 0 1 {name=l196 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 20 1310 0 1 {name=l197 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -20 1280 0 0 {name=l198 sig_type=std_logic lab=sqd}
