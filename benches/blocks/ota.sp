@@ -16,6 +16,9 @@
 *     current per side, d(I_out)/d(vpo) per side, capacitance at vpo, capacitance per input
 *   ioff_pct   current out of outp at v_d = 0 with vpo = vpr, in percent of iq_ua (replica match)
 *   h2..h5     single harmonics of the THD run, percent of the fundamental
+*   gdf_pct, phdf_mrad   change of the fundamental's magnitude and lag into 10 pF at 150 mV peak against 5 mV,
+*     1 MHz: the filter's f0 and Q follow these with the signal envelope (two-tone intermodulation)
+*   lag150_rad  lag_rad with a DC differential input of 150 mV
 
 .include ../../build/models/tt.spice
 .include ../../build/cells/ota.spice
@@ -168,5 +171,32 @@ repeat 4
   echo "h$&k = $&hk"
   let k = k + 1
 end
+* --- fundamental into 10 pF against amplitude ---
+* py is the lag of the fundamental: the output of a lossless integrator is -cos for a sin input
+set gsmall = 1
+set psmall = 0
+foreach amp 0.005 0.15
+  alter @vd[sin] = [ 0 $amp 1meg ]
+  tran 2n 6u 2u
+  linearize v(o2p) v(o2n)
+  let y = v(o2p) - v(o2n)
+  let t = time
+  let cy = 2*mean(y*cos(2*pi*1e6*t))
+  let sy = 2*mean(y*sin(2*pi*1e6*t))
+  let gy = sqrt(cy^2 + sy^2)/$amp
+  let py = atan(sy/cy)
+  let gdf_pct = (gy/$gsmall - 1)*100
+  let phdf_mrad = (py - $psmall)*1e3
+  set gsmall = "$&gy"
+  set psmall = "$&py"
+end
+echo "gdf_pct = $&gdf_pct"
+echo "phdf_mrad = $&phdf_mrad"
+* --- lag with a dc differential input ---
+alter vd dc = 0.15
+ac lin 1 1meg 1meg
+let h = (v(o2p) - v(o2n))/v(vd)
+let lag150_rad = -(cph(h) + pi/2)
+echo "lag150_rad = $&lag150_rad"
 .endc
 .end
