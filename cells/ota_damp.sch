@@ -145,7 +145,7 @@ C {lab_pin.sym} 320 1070 0 1 {name=l184 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 1130 0 1 {name=l185 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 280 1100 0 0 {name=l186 sig_type=std_logic lab=vpo}
 C {lab_pin.sym} 320 1100 0 1 {name=l187 sig_type=std_logic lab=vdd}
-T {MS1: output source for outp, gate vpo: 1 units (I_T/2); L = 1.5 (not 3): half the gate capacitance on vpo moves the cmfb's replica pole up (common-mode phase margin 54 deg with L = 3); the cost: ota output resistance 14.6 MOhm per side against 27 with L = 3 (block bench), DC gain 918} 280 1145 0 0 0.2 0.2 {}
+T {MS1: output source for outp, gate vpo: one unit of ota's 20; L = 1.5 halves the gate capacitance on vpo against L = 3 and keeps the cmfb's replica pole above its crossover} 280 1145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1100 0 0 {name=MS2 L=1.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 1070 0 1 {name=l188 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 1130 0 1 {name=l189 sig_type=std_logic lab=xn}
