@@ -6,7 +6,12 @@ NETLISTS := $(LEAVES:%=build/cells/%.spice)
 .PHONY: all netlists clean blocks
 all: netlists
 
-netlists: $(NETLISTS) build/spice/biquad_sch.spice
+netlists: $(NETLISTS) build/spice/biquad_sch.spice build/sim/integ.spice
+
+# integ on the leaves' netlists with their estimated wiring, for schematic runs
+build/sim/integ.spice: spice/integ.spice build/cells/ota.spice build/cells/cmfb.spice
+	@mkdir -p build/sim
+	cat build/cells/ota.spice build/cells/cmfb.spice $< > $@
 
 # the mismatch rows stay on the schematic integrator once integ is drawn: a copy of biquad on a copy of
 # integ under names that are not listed cells, so the sign-off does not swap in the extracted one
