@@ -2,4 +2,4 @@
 * typical corner (tt, 1.8 V, 27 C), with the schematic. Found by the qtune and tune benches' searches
 * at tt; the run that found them is named in README.md.
 .param vc_nom=0.8019
-.param vp_nom=0.9702
+.param vp_nom=1.1473
