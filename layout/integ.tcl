@@ -1,3 +1,8 @@
+# mp: total width, length and fingers, as spice/integ.spice gives them
+set mp_w 14.5
+set mp_l 1.5
+set mp_nf 1
+
 set root [file normalize [file join [file dirname [info script]] ..]]
 file mkdir $root/build/layout
 cd $root/build/layout
@@ -29,7 +34,7 @@ proc via {n x y} {
 # one generator cell at the origin, and its pins in cell coordinates
 # pattern lists stripe, gate, stripe, ... from left to right (a resistor: bottom, top); the guard ring is the body
 proc dev {name type w l pattern body} {
-    global pins bbox diode
+    global pins bbox diode inner
     box values 0 0 0 0
     if {[string match *res* $type]} {
         magic::gencell sky130::$type $name l $l viagl 100
@@ -81,14 +86,24 @@ proc dev {name type w l pattern body} {
     if {[llength $sd] != ([llength $pattern] + 1) / 2 || [llength $gates] != [llength $pattern] / 2} {
         error "$name: [llength $sd] stripes and [llength $gates] gates do not fit its pattern"
     }
-    # a diode's drain joins its two gates over the stripe, and needs no track of its own
+    # a diode's drain joins its two gates over the stripe, and needs no track of its own; an end dummy's gate
+    # joins its outer stripe in the same way
     set diode($name) {}
     set k 0
     foreach net $pattern {
         set j [expr {$k / 2}]
-        if {$k % 2 == 1} {
+        if {$net in $inner} {
+            incr k
+            continue
+        }
+        set shorted [expr {[lindex $pattern [expr {$k - 1}]] eq $net && [lindex $pattern [expr {$k + 1}]] eq $net}]
+        if {$k % 2 == 1 && $shorted && $k in [list 1 [expr {[llength $pattern] - 2}]]} {
+            lassign [lindex $sd [expr {$k == 1 ? 0 : $j + 1}]] xs ys
+            lassign [lindex $gates $j] xg yg
+            lappend diode($name) [list $xs $ys [expr {min($xs - 23, $xg)}] $yg [expr {max($xs + 23, $xg)}]]
+        } elseif {$k % 2 == 1} {
             lappend pins($name) [list t {*}[lindex $gates $j] $net]
-        } elseif {$k > 0 && [lindex $pattern [expr {$k - 1}]] eq $net && [lindex $pattern [expr {$k + 1}]] eq $net} {
+        } elseif {$shorted} {
             lappend diode($name) [concat [lindex $sd $j] [lindex $gates [expr {$j - 1}]] [lindex $gates $j]]
         } else {
             lappend pins($name) [list b {*}[lindex $sd $j] $net]
@@ -125,43 +140,48 @@ proc units {names table} {
 
 set nlvt sky130_fd_pr__nfet_01v8_lvt
 set plvt sky130_fd_pr__pfet_01v8_lvt
-set swap {N1 N2 N2 N1 O1 O2 O2 O1 S1 S2 S2 S1 FA FB FB FA T6 T7 T7 T6}
+set swap {N1 N2 N2 N1 O1 O2 O2 O1 S1 S2 S2 S1 FA FB FB FA T6 T7 T7 T6 d1 d2 d2 d1 on1 on2 on2 on1}
+
+# nets inside a series stack get no pin
+set inner {mr1a mr1b mr1c mr2a mr2b mr2c}
 
 # ota input pair, common centroid (ABBA); fingers of 9 um keep the model of the 18 um device, whose G narrower
 # fingers lower by 2 to 6%, and leave no room for dummies, which would hang on d1 and d2
 dev in $plvt 9 2 {d1 inp cs inn d2 inn cs inp d1} cs
 
-# tail, squarer feeds and bias diode, one interdigitated row
+# tail, squarer feeds and bias diode, one interdigitated row; the tail's odd finger on the left end
 set half {B B T B B FA}
-dev tail $plvt 2.5 2 [pairs vdd [units [concat $half [mirrorswap $half $swap]] \
-    {B {ib ib ib} T {ib cs ib} FA {ib spa ib} FB {ib spb ib}}]] vdd
+dev tail $plvt 2.5 2 [concat {cs cs cs ib} [lrange [pairs vdd [units [concat $half [mirrorswap $half $swap]] \
+    {B {ib ib ib} T {ib cs ib} FA {ib spa ib} FB {ib spb ib}}]] 2 end]] vdd
+dev mfc $plvt 2.5 4 [single vdd ib vnc] vdd
 
-# squarer tail mirror: eleven fingers on cs, the diode pair near the middle, end dummies on cs and vdd
-dev sqt $plvt 1.25 0.5 {cs cs cs gsq vdd gsq cs gsq vdd gsq cs gsq vdd gsq gsq gsq vdd gsq cs gsq vdd gsq cs gsq vdd gsq cs gsq vdd vdd vdd} vdd
+# squarer tail mirror: five fingers on cs each side of the diode pair, end dummies on cs
+dev sqt $plvt 1.25 0.5 {cs cs cs gsq vdd gsq cs gsq vdd gsq cs gsq vdd gsq gsq gsq vdd gsq cs gsq vdd gsq cs gsq vdd gsq cs cs cs} vdd
 
 # squarer pairs, units of half width keep the 4 : 1 ratio in pairs
-dev sqa $plvt 1 4 [pairs spa [units {L L Q L L} {L {inp vnc inp} Q {inn sqd inn}}]] spa
-dev sqb $plvt 1 4 [pairs spb [units {L L Q L L} {L {inn vnc inn} Q {inp sqd inp}}]] spb
+dev sqa $plvt 1 4 [pairs spa [units {L L Q L L} {L {inp vss inp} Q {inn sqd inn}}]] spa
+dev sqb $plvt 1 4 [pairs spb [units {L L Q L L} {L {inn vss inn} Q {inp sqd inp}}]] spb
 dev sqn $nlvt 0.75 1 [pairs vss [units {M D M} {M {sqd gsq sqd} D {sqd sqd sqd}}]] vsub
 
-# nmos mirrors, both halves interdigitated over two rows, the replica pair in the middle
-set half {N1 O2 N1 O2 N1 O1 N2 O1 N2 O1}
-set mirror {N1 {d1 d1 d1} O1 {d1 on1 d1} N2 {d2 d2 d2} O2 {d2 on2 d2} R {d1 rn d2}}
-dev mira $nlvt 0.75 1.75 [pairs vss [units [concat $half R [mirrorswap $half $swap]] $mirror]] vsub
-dev mirb $nlvt 0.75 1.75 [pairs vss [units [concat $half [mirrorswap $half $swap]] $mirror]] vsub
+# nmos mirrors, five fingers a device: one half ends on d1 and on1, its mirror image on d2 and on2, so that
+# each count is odd; the outer dummy is tied to on1 (on2), the inner end faces the replica stacks
+set half {on1 on1 on1 d1 vss d2 on2 d2 vss d2 d2 d2 vss d1 d1 d1 vss d1 on1 d1 vss d1 d1}
+dev mira $nlvt 0.42 1 $half vsub
+dev mirb $nlvt 0.42 1 [string map $swap [lreverse $half]] vsub
+dev rep $nlvt 0.45 1 {vss vss vss d1 mr1c d1 mr1b d1 mr1a d1 rn d2 mr2a d2 mr2b d2 mr2c d2 vss vss vss} vsub
 
 # cascodes, dummies on the output nets
-dev mk1 $nlvt 4 1 [pairs outp [lrepeat 5 {vnc on1 vnc}]] vsub
-dev mk2 $nlvt 4 1 [pairs outn [lrepeat 5 {vnc on2 vnc}]] vsub
-dev mrk $nlvt 4 1 [single rn vnc vpr] vsub
-dev mfd $nlvt 1 3 [single vss vnc vnc] vsub
+dev mk1 $nlvt 4 0.5 [pairs outp [lrepeat 5 {vnc on1 vnc}]] vsub
+dev mk2 $nlvt 4 0.5 [pairs outn [lrepeat 5 {vnc on2 vnc}]] vsub
+dev mrk $nlvt 4 0.5 [single rn vnc vpr] vsub
+dev mfd $nlvt 0.5 20 [single vss vnc vnc] vsub
 
 # output sources and the replica diode
 set half {S1 S2 S2 S1 S1 S2 S2 S1 S1 S2}
 dev ms $plvt 0.5 1.5 [pairs vdd [units [concat $half P [mirrorswap $half $swap]] \
     {S1 {vpo xp vpo} S2 {vpo xn vpo} P {vpr vpr vpr}}]] vdd
-dev mc1 $plvt 0.5 0.5 [pairs outp [lrepeat 5 {sqd xp sqd}]] vdd
-dev mc2 $plvt 0.5 0.5 [pairs outn [lrepeat 5 {sqd xn sqd}]] vdd
+dev mc1 $plvt 1 1 [pairs outp [lrepeat 5 {sqd xp sqd}]] vdd
+dev mc2 $plvt 1 1 [pairs outn [lrepeat 5 {sqd xn sqd}]] vdd
 
 # cmfb pairs, common centroid in each well: the outp (outn) device split about the vcm device
 dev c1a $plvt 6 2 [pairs ta {{outp dx outp}}] ta
@@ -180,9 +200,15 @@ dev m9 $nlvt 8 0.5 [pairs cd1 [lrepeat 2 {dx dx dx}]] vsub
 dev m11 $nlvt 8 0.5 [pairs f [list {dx vpo_c dx}]] vsub
 dev m12 $plvt 0.5 1.5 [pairs vdd [lrepeat 4 {vpo_c vpo_c vpo_c}]] vdd
 
-# phase lead: MP in its own deep n-well, R_par over the substrate
-dev mp1 sky130_fd_pr__nfet_01v8 14.5 1.5 {vss vp mp} vss
-dev mp2 sky130_fd_pr__nfet_01v8 14.5 1.5 {mn vp vss} vss
+# phase lead: MP in its own deep n-well, its fingers alternating source and drain from the outer end; R_par over
+# the substrate
+set mp {}
+for {set f 0} {$f < $mp_nf} {incr f} {
+    lappend mp [expr {$f % 2 ? "mp" : "vss"}] vp
+}
+lappend mp [expr {$mp_nf % 2 ? "mp" : "vss"}]
+dev mp1 sky130_fd_pr__nfet_01v8 [expr {double($mp_w) / $mp_nf}] $mp_l $mp vss
+dev mp2 sky130_fd_pr__nfet_01v8 [expr {double($mp_w) / $mp_nf}] $mp_l [string map {mp mn} [lreverse $mp]] vss
 dev rp1 sky130_fd_pr__res_high_po_0p35 0.35 4.2 {vss mp} vsub
 dev rp2 sky130_fd_pr__res_high_po_0p35 0.35 4.2 {vss mn} vsub
 
@@ -234,11 +260,11 @@ proc row {cells y} {
 
 # rows from the bottom: cells with the gap before each, in um
 set rows {
-    {mira 0 sqn 2 mfd 2}
-    {mirb 0 mk1 2 mrk 2 mk2 2}
+    {mk1 0 mrk 2 mk2 2 mfd 2}
+    {mira 0 rep 1 mirb 1 sqn 2}
     {in 0 sqa 2 sqb 2}
     {cn 0 m9 2 m11 2}
-    {tail 0 sqt 2 mc1 2 mc2 2 m12 2}
+    {tail 0 mfc 2 sqt 2 mc1 2 mc2 2 m12 2}
     {ms 0}
     {c1a 0 c2 2 c1b 2 c3a 2 c4 2 c3b 2 ct 2}
     {mp1 3 rp1 6 rp2 2 mp2 6}
