@@ -122,6 +122,21 @@ proc pairs {src units} {
     lappend p $src $src
 }
 
+# stripes of sinks on vss, drains listed from the outer end in; an end drain has one finger, each other two,
+# and the outer end a dummy
+proc sinks {drains gates} {
+    set p [lrepeat 2 [lindex $drains 0]]
+    set n [llength $drains]
+    for {set i 0} {$i < $n} {incr i} {
+        set d [lindex $drains $i]
+        set g [dict get $gates $d]
+        if {$i > 0} {lappend p $g}
+        lappend p $d
+        if {$i < $n - 1} {lappend p $g vss}
+    }
+    return $p
+}
+
 # a single-finger device between end dummies tied to its own terminals
 proc single {s g d} {list $s $s $s $g $d $d $d}
 
@@ -163,9 +178,9 @@ dev sqa $plvt 1 4 [pairs spa [units {L L Q L L} {L {inp vss inp} Q {inn sqd inn}
 dev sqb $plvt 1 4 [pairs spb [units {L L Q L L} {L {inn vss inn} Q {inp sqd inp}}]] spb
 dev sqn $nlvt 0.75 1 [pairs vss [units {M D M} {M {sqd gsq sqd} D {sqd sqd sqd}}]] vsub
 
-# nmos mirrors, five fingers a device: one half ends on d1 and on1, its mirror image on d2 and on2, so that
+# nmos mirrors, five fingers a device: one half ends on on1 and d1, its mirror image on on2 and d2, so that
 # each count is odd; the outer dummy is tied to on1 (on2), the inner end faces the replica stacks
-set half {on1 on1 on1 d1 vss d2 on2 d2 vss d2 d2 d2 vss d1 d1 d1 vss d1 on1 d1 vss d1 d1}
+set half [sinks {on1 on2 d2 d1 on1 d1} {on1 d1 d1 d1 on2 d2 d2 d2}]
 dev mira $nlvt 0.42 1 $half vsub
 dev mirb $nlvt 0.42 1 [string map $swap [lreverse $half]] vsub
 dev rep $nlvt 0.45 1 {vss vss vss d1 mr1c d1 mr1b d1 mr1a d1 rn d2 mr2a d2 mr2b d2 mr2c d2 vss vss vss} vsub
