@@ -303,7 +303,9 @@ def test_ac_f0q_and_search_f0(tmp_path):
     assert got["known_f0"] == pytest.approx(1.23e6, rel=1e-3)
     assert got["known_q"] == pytest.approx(7.0, rel=1e-2)
     assert got["search_vc"] == pytest.approx(1.0, abs=1e-3)
-    assert got["search_f0"] == pytest.approx(1e6, rel=1e-3)
+    assert got["search_f0"] == pytest.approx(1e6, rel=1e-4)
+    # f0 is linear in vc_set here: two bisections, then the interpolation lands
+    assert got["search_steps"] <= 4
 
 
 def test_search_q(tmp_path):
@@ -312,6 +314,9 @@ def test_search_q(tmp_path):
     assert got["vp_for_q20"] == pytest.approx(2.0, abs=5e-3)
     assert got["q_found5"] == pytest.approx(5.0, rel=1e-2)
     assert got["q_found20"] == pytest.approx(20.0, rel=1e-2)
+    # bisection alone takes 14 steps; the interpolation must stop well before
+    assert got["steps_q5"] <= 10
+    assert got["steps_q20"] <= 10
 
 
 def test_loopgain_known_loop(tmp_path):

@@ -18,5 +18,6 @@ set s_hi = 1.4
 .include ../../benches/lib/search_f0.inc
 echo "search_vc = $s_vc"
 echo "search_f0 = $s_f0"
+echo "search_steps = $s_steps"
 .endc
 .end

@@ -14,6 +14,7 @@ foreach s_qt 5 20
   .include ../../benches/lib/search_q.inc
   echo "vp_for_q$s_qt = $s_vp"
   echo "q_found$s_qt = $s_q"
+  echo "steps_q$s_qt = $s_steps"
 end
 .endc
 .end
