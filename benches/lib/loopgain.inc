@@ -6,14 +6,14 @@ alterparam $s_lgpv = 1
 alterparam $s_lgpi = 0
 reset
 .include optran.inc
-ac dec 100 1k 1g
+ac dec 100 1 1g
 let m_vy = v($s_lgy)
 set s_pa = "$curplot"
 alterparam $s_lgpv = 0
 alterparam $s_lgpi = 1
 reset
 .include optran.inc
-ac dec 100 1k 1g
+ac dec 100 1 1g
 let m_i2 = -i($s_lgv)
 let m_vy1 = {$s_pa}.m_vy
 let m_t = (1 - m_vy1 - m_i2) / (m_vy1 + m_i2)

@@ -1,6 +1,6 @@
 * unity-gain frequency and phase margin of the loop gain m_t in the current ac plot
-* m_t is positive at low frequency for negative feedback; a loop of the wrong sign, or one with no crossing,
-* leaves m_pm at -1000
+* m_t is positive at the sweep's first point (1 hz) for negative feedback; a loop of the wrong sign, or one
+* with no crossing, leaves m_pm at -1000
 let m_tdb = db(m_t)
 let m_tph = cph(m_t) * 180 / pi
 let m_ugf = -1
