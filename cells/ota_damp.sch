@@ -32,18 +32,18 @@ C {lab_pin.sym} 620 230 0 1 {name=l109 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 580 200 0 0 {name=l110 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 620 200 0 1 {name=l111 sig_type=std_logic lab=vdd}
 T {MB0: I0 diode: 16 units of 0.81 uA at I0 = 13 uA; W/L 1.25 keeps V_SD,sat low for the tail and follower sources} 580 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 200 0 0 {name=MT1 L=2 W=2.5 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 200 0 0 {name=MT1 L=2 W=2.5 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 170 0 1 {name=l112 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 230 0 1 {name=l113 sig_type=std_logic lab=cs}
 C {lab_pin.sym} 880 200 0 0 {name=l114 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 920 200 0 1 {name=l115 sig_type=std_logic lab=vdd}
-T {MT1: fixed part of the tail: 5 units of I0/16; with MT2 sets G = 62 uS at I0 = 13 uA} 880 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 380 0 0 {name=MT2 L=0.5 W=1.25 nf=1 mult=10 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {MT1: fixed part of the tail: 6 units of I0/16; with MT2 sets G = 63 uS at I0 = 13 uA} 880 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 380 0 0 {name=MT2 L=1 W=2.5 nf=1 mult=11 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 350 0 1 {name=l116 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 410 0 1 {name=l117 sig_type=std_logic lab=cs}
 C {lab_pin.sym} -20 380 0 0 {name=l118 sig_type=std_logic lab=gsq}
 C {lab_pin.sym} 20 380 0 1 {name=l119 sig_type=std_logic lab=vdd}
-T {MT2: squarer copy into the tail: 10 units over MPD's 2; count set for the flattest G against amplitude at 1 MHz with 10 pF loads; L = 0.5 keeps gsq fast} -20 425 0 0 0.2 0.2 {}
+T {MT2: squarer copy into the tail: 11 units over MPD's 2, for the flattest G against amplitude over the five corners; L = 1, not 0.5, so the copy ratio holds against V_SD from 1.62 to 1.98 V (gsq stays near 20 MHz)} -20 425 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 380 0 0 {name=MFA L=2 W=2.5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 350 0 1 {name=l120 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 410 0 1 {name=l121 sig_type=std_logic lab=spa}
@@ -92,12 +92,12 @@ C {lab_pin.sym} 20 770 0 1 {name=l149 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 740 0 0 {name=l150 sig_type=std_logic lab=sqd}
 C {lab_pin.sym} 20 740 0 1 {name=l151 sig_type=std_logic lab=vsub}
 T {MQM: x2 copy of the squarer sum into MPD: twice the current, a faster gsq node} -20 785 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 740 0 0 {name=MPD L=0.5 W=1.25 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 740 0 0 {name=MPD L=1 W=2.5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 710 0 1 {name=l152 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 770 0 1 {name=l153 sig_type=std_logic lab=gsq}
 C {lab_pin.sym} 280 740 0 0 {name=l154 sig_type=std_logic lab=gsq}
 C {lab_pin.sym} 320 740 0 1 {name=l155 sig_type=std_logic lab=vdd}
-T {MPD: squarer PMOS diode, 2 units: MT2 copies it} 280 785 0 0 0.2 0.2 {}
+T {MPD: squarer PMOS diode, 2 units of MT2's size: MT2 copies it} 280 785 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 740 0 0 {name=MN1 L=1 W=0.42 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 710 0 1 {name=l156 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 620 770 0 1 {name=l157 sig_type=std_logic lab=vss}

@@ -20,6 +20,17 @@ ota, ota_damp
 4. **Followers in triode at ff_hot.** Cause: their drains sit on the NMOS cascode bias node vnc, which the
    output mirrors' headroom wanted high. Fix: a wider NMOS cascode (lower V_GS) so that vnc can drop, and
    L = 3 on the vnc diode to balance the two.
+5. **Two-tone IM3 from -22 to -39 dBc over the corners (-53 at tt).** Cause: the squarer-to-tail copy
+   ratio (MQD to MQM x2, then MPD to MT2 x5 at L = 0.5) moved from 9.9 at ss_cold to 18.7 at ff_hot,
+   because MQM and MT2 see V_DS that follow the supply while their diodes do not; the pair itself stays
+   near gm/Id 10 at every corner, and its need for a v_d^2 boost tracks the squarer's when the copy is
+   exact. Fix: MPD and MT2 at L = 1 (W 2.5), 11 units over 2, and a sixth MT1 unit; the copy ratio now
+   spans 10.7 to 13.6 and the gain change at 150 mV spans -0.67% to +0.68% (block bench).
+6. **A slower copy raises the lag at large amplitude.** Cause: the tail's 2f modulation reaches the pair
+   late, so the fundamental gains phase with the envelope (0.2 to 0.3 dB of IM3 per ns of delay). MQD and
+   MQM at L = 2 moved the lag change at 150 mV from -0.4 to +2.5 mrad at tt, MPD and MT2 at L = 1.5 to
+   +3.2 mrad, an NMOS cascode on MQM (gate on vnc) by +0.9 mrad, each for a smaller gain spread. Fix: only
+   the PMOS copy is lengthened; the NMOS copy stays at L = 1 without a cascode.
 
 cmfb
 ~~~~
