@@ -1,7 +1,7 @@
 # mp: total width, length and fingers, as spice/integ.spice gives them
-set mp_w 14.5
+set mp_w 29
 set mp_l 1.5
-set mp_nf 1
+set mp_nf 2
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 file mkdir $root/build/layout
@@ -164,14 +164,14 @@ set inner {mr1a mr1b mr1c mr2a mr2b mr2c}
 # fingers lower by 2 to 6%, and leave no room for dummies, which would hang on d1 and d2
 dev in $plvt 9 2 {d1 inp cs inn d2 inn cs inp d1} cs
 
-# tail, squarer feeds and bias diode, one interdigitated row; the tail's odd finger on the left end
+# tail, squarer feeds and bias diode, one interdigitated row; two more tail fingers on the left end
 set half {B B T B B FA}
-dev tail $plvt 2.5 2 [concat {cs cs cs ib} [lrange [pairs vdd [units [concat $half [mirrorswap $half $swap]] \
+dev tail $plvt 2.5 2 [concat {vdd vdd vdd ib cs ib} [lrange [pairs vdd [units [concat $half [mirrorswap $half $swap]] \
     {B {ib ib ib} T {ib cs ib} FA {ib spa ib} FB {ib spb ib}}]] 2 end]] vdd
 dev mfc $plvt 2.5 4 [single vdd ib vnc] vdd
 
-# squarer tail mirror: five fingers on cs each side of the diode pair, end dummies on cs
-dev sqt $plvt 1.25 0.5 {cs cs cs gsq vdd gsq cs gsq vdd gsq cs gsq vdd gsq gsq gsq vdd gsq cs gsq vdd gsq cs gsq vdd gsq cs cs cs} vdd
+# squarer tail mirror: six fingers on cs left of the diode pair and five right of it
+dev sqt $plvt 2.5 1 {vdd vdd vdd gsq cs gsq vdd gsq cs gsq vdd gsq cs gsq vdd gsq gsq gsq vdd gsq cs gsq vdd gsq cs gsq vdd gsq cs cs cs} vdd
 
 # squarer pairs, units of half width keep the 4 : 1 ratio in pairs
 dev sqa $plvt 1 4 [pairs spa [units {L L Q L L} {L {inp vss inp} Q {inn sqd inn}}]] spa

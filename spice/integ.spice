@@ -26,9 +26,9 @@ xc2h outn mn sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85 MF=1 m=1
 * phase lead
 * MP hangs from vss, so r_d follows neither the output common mode nor the signal; its p-well body, inside
 * its own deep n-well, is on vss and not on the substrate
-* W 14.5 reaches Q = 20 at tt and keeps Q below 40 at V_P = vdd, V_C = 0.4 V; L 1.5 so r_d falls at cold
-xmp1 mp vp vss vss sky130_fd_pr__nfet_01v8 L=1.5 W=14.5 nf=1 ad=4.205 as=4.205 pd=29.58 ps=29.58 nrd=0.02 nrs=0.02 sa=0 sb=0 sd=0 mult=1 m=1
-xmp2 mn vp vss vss sky130_fd_pr__nfet_01v8 L=1.5 W=14.5 nf=1 ad=4.205 as=4.205 pd=29.58 ps=29.58 nrd=0.02 nrs=0.02 sa=0 sb=0 sd=0 mult=1 m=1
+* W 29 in two fingers for Q = 20 at tt below vdd; L 1.5 so r_d falls at cold
+xmp1 mp vp vss vss sky130_fd_pr__nfet_01v8 L=1.5 W=29 nf=2 ad=4.205 as=8.41 pd=29.58 ps=59.16 nrd=0.01 nrs=0.01 sa=0 sb=0 sd=0 mult=1 m=1
+xmp2 mn vp vss vss sky130_fd_pr__nfet_01v8 L=1.5 W=29 nf=2 ad=4.205 as=8.41 pd=29.58 ps=59.16 nrd=0.01 nrs=0.01 sa=0 sb=0 sd=0 mult=1 m=1
 * about 5 kOhm keeps the capacitors in the loop with V_P low or open; drawn over the substrate
 xrp1 mp vss vsub sky130_fd_pr__res_high_po_0p35 L=4.2 mult=1 m=1
 xrp2 mn vss vsub sky130_fd_pr__res_high_po_0p35 L=4.2 mult=1 m=1
