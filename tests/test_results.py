@@ -43,3 +43,22 @@ def test_refuses_missing_garbled_and_limitless(tmp_path):
         results.read_values(bad)
     with pytest.raises(OSError):
         results.read_values(tmp_path / "none.csv")
+
+
+def test_integ_source_and_mismatch_deck(tmp_path):
+    values = tmp_path / "spec" / "values.csv"
+    values.parent.mkdir()
+    values.write_text("row,where,value,unit,netlist\n")
+    assert results.integ_source(values) == "schematic integ"
+    (tmp_path / "netlists").mkdir()
+    (tmp_path / "netlists" / "integ.spice").write_text("* integ, extracted by Magic\n.subckt integ a b\n.ends\n")
+    assert results.integ_source(values) == "extracted integ"
+    mc = tmp_path / "mc.sp"
+    mc.write_text("* mismatch sample\nxdut a b biquad_sch\n")
+    thd = tmp_path / "thd.sp"
+    thd.write_text("* thd\nxdut a b biquad\n")
+    decks = {"mc": str(mc), "thd": str(thd)}
+    row_mc, row_thd = {"figure": "mc.q"}, {"figure": "thd.thd_pct"}
+    assert results.source(row_mc, "schematic", decks, "extracted integ") == \
+        "schematic leaves, schematic integ (integ_sch)"
+    assert results.source(row_thd, "schematic", decks, "extracted integ") == "schematic leaves, extracted integ"

@@ -1,10 +1,3 @@
-"""Results table for README.md from a sign-off run's values: each row's limit, its worst corner and figure,
-the margin there in percent of the limit, and whether the figure came from the schematic or the extracted
-integrator.
-
-Usage: python3 tools/results.py CONFIG VALUES.csv RUN
-"""
-
 import csv
 import math
 import pathlib
@@ -71,8 +64,31 @@ def limit_text(row):
     return (f"≥ {row['min']}" if "min" in row else f"≤ {row['max']}") + unit
 
 
+def benches_of(config):
+    data = tomllib.loads(pathlib.Path(config).read_text())
+    return {bench["name"]: bench.get("deck", "") for bench in data.get("bench", [])}
+
+
+def integ_source(values):
+    """What the integrator was in the run whose values these are: its extracted netlist or the schematic."""
+    netlist = pathlib.Path(values).resolve().parent.parent / "netlists" / "integ.spice"
+    if netlist.is_file() and netlist.read_text().startswith("* integ, extracted by Magic"):
+        return "extracted integ"
+    return "schematic integ"
+
+
+def source(row, netlist, decks, integ):
+    """The run's netlist column names the leaves; the integrator is extracted unless the deck holds biquad_sch."""
+    deck = decks.get(row["figure"].split(".")[0], "")
+    if deck and "biquad_sch" in pathlib.Path(deck).read_text():
+        return f"{netlist} leaves, schematic integ (integ_sch)"
+    return f"{netlist} leaves, {integ}"
+
+
 def table(config, values, run):
     figures = read_values(values)
+    decks = benches_of(config)
+    integ = integ_source(values)
     lines = ["| row | limit | worst | where | margin | from | run |", "|---|---|---|---|---|---|---|"]
     for row in rows_of(config):
         name = row["name"]
@@ -82,13 +98,13 @@ def table(config, values, run):
             continue
         corner, value, netlist = worst(row, figures[name])
         lines.append(f"| {name}{kind} | {limit_text(row)} | {value:.4g} | {corner} | {margin(row, value):+.1f} % "
-                     f"| {netlist} | {run} |")
+                     f"| {source(row, netlist, decks, integ)} | {run} |")
     return "\n".join(lines) + "\n"
 
 
 def main(argv):
     if len(argv) != 4:
-        print(__doc__, file=sys.stderr)
+        print("usage: python3 tools/results.py CONFIG VALUES.csv RUN", file=sys.stderr)
         return 2
     try:
         sys.stdout.write(table(*argv[1:]))
