@@ -1,7 +1,3 @@
-"""Short tests of the measurements that the project writes (tools/measure.py, tools/post.py and the control
-snippets in benches/lib/), each on a signal or a circuit with a known answer, plus missing and garbled input.
-The ngspice cases use ideal elements and no kit models."""
-
 import math
 import pathlib
 import re

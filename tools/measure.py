@@ -1,10 +1,3 @@
-"""Measurements of ardentbiquad's benches, applied to waveforms that the ngspice decks write.
-
-Each function takes plain arrays and raises MeasureError when its input cannot give an answer (too short, a
-missing crossing, a non-finite sample), never returning a guess. The decks' post scripts call them and print
-'name = value' lines for signoff.
-"""
-
 import math
 import pathlib
 

@@ -1,9 +1,3 @@
-"""Post scripts of ardentbiquad's benches: read what a deck wrote in its run folder, print 'name = value'.
-
-Usage: python3 tools/post.py KIND [FOLDER]      KIND: ring, tuned, thd, integ, offset, noise, im3
-FOLDER defaults to $SIGNOFF_DIR (signoff sets it). Any missing or garbled input exits non-zero.
-"""
-
 import math
 import os
 import pathlib
@@ -150,7 +144,7 @@ KINDS = {"ring": ring, "tuned": tuned, "thd": thd, "integ": integ, "offset": off
 
 def main(argv):
     if len(argv) not in (2, 3) or argv[1] not in KINDS:
-        print(__doc__, file=sys.stderr)
+        print("usage: python3 tools/post.py ring|tuned|thd|integ|offset|noise|im3 [FOLDER]", file=sys.stderr)
         return 2
     folder = pathlib.Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ""))
     if not str(folder) or not folder.is_dir():

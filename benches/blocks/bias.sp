@@ -1,14 +1,4 @@
-* bias block bench
-* Run from the project's root: ngspice -b benches/blocks/bias.sp (after make build/cells/bias.spice).
-* Corner tt 1.8 V 27 C as written. Other corners: include build/models/ss.spice or ff.spice in place of
-* tt.spice (make writes them) and set the two lines below it; the res and cap corners need signoff's header.
-* Every output sinks from an ideal source at vdd - 0.7 V (an ota's or follower's pmos diode).
-* vp carries 1 pF, the four MP gates of the biquad and their wiring.
-* Prints: i0_ua_0p4, i0_ua_0p8, i0_ua_1p4 (I0 at V_C = 0.4, 0.8, 1.4 V), i0_slope_us and v0_v (the line through
-* the 0.5 and 1.3 V points), i0_mono (1 if I0 rises at every 10 mV step over 0.4..1.4 V), i0_spread_pct,
-* vcm_v, vcmi_v, ibc_ua, ibs_ua, vcmi_move_mv and vcm_move_mv (+-2 uA forced into the vcm port), ivp_ua
-* (the pull-down at V_P = 1 V), vp_fall_us (vp released from vdd to 0.1 V), idd_ua (from a supply ramp, iref
-* included, V_C = 0.8 V), pm_deg and ugf_mhz of the V_C loop (worst of V_C = 0.4, 0.8, 1.4 V).
+* bias block
 
 .include ../../build/models/tt.spice
 .param vddv=1.8

@@ -1,19 +1,6 @@
-* cmfb block bench: common-mode loop of one integrator around the cmfb cell, at tt (tt, 1.8 V, 27 C).
-* Run from the project's root after `make build/cells/cmfb.spice`:  ngspice -b benches/blocks/cmfb.sp
-* Another corner: include build/models/ss.spice or ff.spice in place of tt.spice (make writes them) and the two lines below it, e.g. ss_cold = ss, vsup=1.62,
-* .temp -20; ff_hot = ff, vsup=1.98, .temp 85. The bench prints `name = value` lines.
-*
-* Stand-in for the ota's output stage, a copy of its devices: each output is a PMOS source of 20 units
-* (pfet_01v8_lvt W0.5 L1.5, gate on vpo) under a 20-unit pfet_01v8_lvt W0.5 L0.5 cascode whose gate is held
-* at 0.51 V (the ota's sqd node at tt), an ideal 6.24 uA sink (the ota's output current at I0 = 13 uA) with
-* 20 MOhm across it, and 10 pF in series with r to vss
-* (r = 5 kOhm at V_P = 0, 800 Ohm at the Q = 10 setting, 300 Ohm at V_P = vdd; review R5).
-* Each r gets its own copy of the loop; the copies share only ideal sources, so they do not interact.
-*
-* Loop break at vpo that keeps the DC point: the cmfb's output vpoc reaches the output sources' gates vpos
-* through 1 GH (shorted at DC); at AC, vpos is driven through 1 F and the cmfb keeps a replica of the
-* gate load (two dummy 20-unit sources with their drains held at vdd - 0.6 V).
-* Return ratio T = -v(vpoc)/v(vpos); pm_deg = 180 + phase(T) at the last 0 dB crossing.
+* cmfb block, one integrator's common-mode loop
+* loop broken at vpo, dc point kept: vpoc reaches vpos through 1 gh, ac drives vpos through 1 f
+* stand-in for the ota's output stage: its own source and cascode units, an ideal sink with 20 meg across it
 
 .include ../../build/models/tt.spice
 .param vsup=1.8

@@ -1,24 +1,4 @@
-* ota block bench: the linearized transconductor `ota` and the damping cell `ota_damp`.
-* Run from the project's root after `make build/cells/ota.spice build/cells/ota_damp.spice`:
-*     ngspice -b benches/blocks/ota.sp
-* Corner: tt, 1.8 V, 27 C, input and output common mode 0.5 V, I0 = 13 uA. For another corner change
-* the .lib section (ss or ff), vsup (1.62 or 1.98), .temp (-20 or 85) and vcm (0.45 or 0.55) below.
-* Prints `name = value` lines:
-*   g_us       G = output current per side / half the differential input, short-circuited outputs
-*   gerr_pct   DC gain error of i_out at v_d = 150 mV against G * v_d (linearized cell)
-*   gerr_plain_pct   the same for a plain pair of the same devices and the same quiescent tail
-*   thd_pct    THD of the short-circuit differential output current, 150 mV peak at 1 MHz
-*   lag_rad    -(phase(v_out,diff / v_in,diff) + pi/2) at 1 MHz, 10 pF per output
-*   rout_mohm, a0    output resistance per side and G * R_out of one cell
-*   idd_ua     current from vdd of one `ota`, I0 through its ib diode included
-*   g3_us, ratio, idd3_ua   the same for `ota_damp`; ratio = g_us / g3_us
-*   vpr_v, iq_ua, gvpo_us, cvpo_ff, cin_ff   for the CMFB and the integrator: V(vpr), quiescent output
-*     current per side, d(I_out)/d(vpo) per side, capacitance at vpo, capacitance per input
-*   ioff_pct   current out of outp at v_d = 0 with vpo = vpr, in percent of iq_ua (replica match)
-*   h2..h5     single harmonics of the THD run, percent of the fundamental
-*   gdf_pct, phdf_mrad   change of the fundamental's magnitude and lag into 10 pF at 150 mV peak against 5 mV,
-*     1 MHz: the filter's f0 and Q follow these with the signal envelope (two-tone intermodulation)
-*   lag150_rad  lag_rad with a DC differential input of 150 mV
+* ota and ota_damp blocks
 
 .include ../../build/models/tt.spice
 .include ../../build/cells/ota.spice

@@ -1,12 +1,4 @@
-* sf block bench: the output follower pair into 1 pF per side.
-* Run from the project's root: ngspice -b benches/blocks/sf.sp (after make build/cells/sf.spice).
-* Corner tt 1.8 V 27 C as written. Other corners: include build/models/ss.spice or ff.spice in place of tt.spice (make writes them) and the two lines below it,
-* ss_cold = ss, vddv=1.62, .temp -20; ff_hot = ff, vddv=1.98, .temp 85.
-* Input: CM at vcm = 0.5 V (param vin_cm), differential from ideal sources; ib sinks an ideal 2 uA.
-* Prints: gain (differential, 10 kHz), pole_mhz (-3 dB of the differential gain), thd_pct (1 MHz,
-* 300 mVpp differential in, harmonics 2..9 of v(outp,outn) over 4 whole periods after 2 settling
-* periods), idd_ua (vdd current after a supply ramp, ib included), out_cm_v, and the source devices'
-* headroom hr_mv = V_SD - V_DSsat of M2 at the positive peak of outp (tt here; the report runs ss_cold).
+* sf block
 
 .include ../../build/models/tt.spice
 .param vddv=1.8
