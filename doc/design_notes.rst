@@ -144,3 +144,34 @@ integ layout (``make layout``, ``signoff run signoff/integ.toml``)
 7. **Extraction adds about 450 fF from each top plate to its bottom plate** (metal4 over metal3 across the MIM
    area), 4.5% of C, on top of the MIM model. It is likely an overestimate, since the MIM top plate lies between
    the two metals; it is kept, which lowers f0 at a given V_C and is the pessimistic side for the tuning window.
+
+Closing pass (``signoff run signoff/biquad.toml``, extracted integrator)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+1. **Two-tone IM3 missed at every corner; three attempts on the ota.** Figures are im3 at tt, ss_cold,
+   ss_hot, ff_cold and ff_hot, in dBc, against at most -40.
+
+   - attempt 1, mirrors of five 0.42 um units at a higher overdrive, MT2 at L 0.5 (first run of the closing
+     pass, extracted): -48.0, -21.6, -30.8, -34.0, -36.6;
+   - attempt 2, MB0, MT1 and the follower sources at L 4, MT2 and MPD at L 1 with 15 units, a cascode on the
+     x2 copy (schematic, ``signoff sim ... im3 --schematic``): -38.8, -32.5, -42.2, -35.1, -49.1;
+   - attempt 3 (kept, ota notes 5 and 6), MPD and MT2 at W 2.5 L 1 with 11 units over 2, six MT1 units:
+     -38.5, -31.0, -39.0, -35.3, -43.6 on the schematic; -38.9, -28.9, -34.8, -32.6, -38.1 extracted.
+
+   The pair cannot move nearer strong inversion at a fixed G and current (gm/Id about 9.6 at every corner).
+   What drifts is the squarer-to-tail copy ratio and the lag's change with amplitude, which the block bench
+   reads as gdf_pct and phdf_mrad. Not tried: a cascoded mirror diode, so that MO's V_DS equals MN's.
+2. **Q = 20 out of reach at tt (15.1 at V_P = vdd, extracted).** Cause: the lag fell to about 0.011 rad with
+   the new ota, so MP's lead at vdd was too large. Fix: MP at W 29 in two fingers; Q = 20 at V_P = 1.659 V,
+   20.8 at vdd, q_vpmax 24.1..28.6 over the five corners. Its cost is R9: Q = 10 moved to V_P = 0.854 V, and
+   mc_q at ss_cold spans 8.17..9.37 (30 samples) against a floor of 8.
+3. **int2's common-mode loop reads a negative loop gain at ss_cold.** At 0.1 Hz, T is -9573 for int2 and
+   +10792 for int1; int2's phase rises from -180 degrees towards -90 degrees with an open-loop pole near
+   200 Hz in the right half plane, so LP's common-mode node has a negative conductance while the loop is
+   open. The closed loop settles in every transient bench at that corner. The cause is not found yet, and
+   the row stays on the pending list.
+4. **A whole run took 67 minutes with the extracted integrator.** Cause: the extracted netlist holds each
+   finger as a device, and every search step ran a 300 us pseudo-transient. Fix: 100 us, which gives the f0
+   and Q of 300 us within 0.005 % at every corner at V_C = 0.4 and 1.4 V (scratch decks from the run's own
+   headers), and searches that interpolate once both ends of their bracket are known (14 steps to about 5).
+   The same run takes 26 minutes.
