@@ -65,7 +65,8 @@ unless the row says schematic; where a figure comes from another run, that run i
    * - R9
      - slow-cold Q with tt's V_P near the floor of 8
      - medium
-     - MP with L = 1.5 um so that r_d falls at cold; Q = 10 at a large MP overdrive
+     - MP with L = 1.5 um so that r_d falls at cold; since MP's resize Q = 10 sits at V_P = 0.854 V and mc_q
+       at ss_cold spans 8.17..9.37, a thin margin over 8
      - mc at ss_cold, 30 samples (mc_q)
    * - case 1
      - the rows that the specification holds to the extracted integrator would have kept simulating the
@@ -89,7 +90,8 @@ unless the row says schematic; where a figure comes from another run, that run i
      - the likely cause (the squarer's current moving the mirror pole) was refuted by a run: the lag moved
        0.0256 to 0.0271 rad from 0 to 150 mV of differential input, and taking the squarer's current out
        of the mirrors left IM3 at -30 dBc. The cause is G's dependence on amplitude, which moves f0 with the
-       envelope. Fix: the squarer's copy set for a flat G against amplitude, mirrors at a higher overdrive
+       envelope. Three attempts on the squarer's copy (design notes, closing pass 1); the kept one reads
+       -38.9 (tt) to -28.9 dBc (ss_cold) extracted. Open, on the pending list
      - im3 at every corner (project row im3, at most -40 dBc)
    * - N2
      - the corner spread took the whole V_C window (1.400 V at ss_hot, 0.400 V at ff_cold)
@@ -100,7 +102,8 @@ unless the row says schematic; where a figure comes from another run, that run i
    * - N3
      - a wider window drives Q at V_P = vdd past 40
      - high
-     - lag at most 0.02 rad at every corner; MP resized so that Q = 20 stays within reach at tt
+     - lag at most 0.02 rad at every corner (0.0095..0.0131 rad, block bench); MP at W 29 in two fingers:
+       Q = 20 at V_P = 1.659 V at tt, q_vpmax 24.1..28.6
      - tune's q_vpmax at five corners; qtune at tt
    * - N4
      - noise 393.5 uVrms against 400 on a grid of 100 points a decade
@@ -123,7 +126,8 @@ unless the row says schematic; where a figure comes from another run, that run i
    * - N7
      - a loop of the wrong sign passed the phase-margin rows
      - high
-     - the phase-margin snippet fails a loop whose low-frequency gain is not positive
+     - the phase-margin snippet fails a loop whose gain at 1 Hz is not positive; it now refuses int2's
+       common-mode loop at ss_cold (design notes, closing pass 3), which stays open
      - tests/test_measure.py, the known loop with its sign flipped
    * - N8
      - the bias amplifier's tail in triode at ss_cold
