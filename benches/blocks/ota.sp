@@ -69,7 +69,7 @@ Vtailset itail 0 13u
 .control
 set num_threads=1
 * a figure is printed in the plot that made it (vectors do not carry across analyses)
-* --- operating point ---
+* operating point
 op
 let tail = @m.x1.xm1.msky130_fd_pr__pfet_01v8_lvt[id] + @m.x1.xm2.msky130_fd_pr__pfet_01v8_lvt[id]
 alter vtailset dc = tail
@@ -86,7 +86,7 @@ echo "tail_ua = $&tail_ua"
 echo "vpr_v = $&vpr_v"
 echo "iq_ua = $&iq_ua"
 echo "ioff_pct = $&ioff_pct"
-* --- DC sweep: G, gain error at 150 mV, linearized and plain ---
+* DC sweep: G, gain error at 150 mV, linearized and plain
 dc vd -0.2 0.2 0.005
 let id1 = i(vo1p) - i(vo1n)
 let id3 = i(vo3p) - i(vo3n)
@@ -108,7 +108,7 @@ echo "gplain_us = $&gplain_us"
 echo "gerr_plain_pct = $&gerr_plain_pct"
 echo "g3_us = $&g3_us"
 echo "ratio = $&ratio"
-* --- AC at 1 MHz: lag into 10 pF, capacitance at vpo, input capacitance ---
+* AC at 1 MHz: lag into 10 pF, capacitance at vpo, input capacitance
 ac lin 1 1meg 1meg
 let h = (v(o2p) - v(o2n))/v(vd)
 let lag_rad = -(cph(h) + pi/2)
@@ -117,7 +117,7 @@ let cin_ff = abs(imag(i(vi6p)))/(2*pi*1e6)*1e15
 echo "lag_rad = $&lag_rad"
 echo "cvpo_ff = $&cvpo_ff"
 echo "cin_ff = $&cin_ff"
-* --- AC at 10 Hz: R_out per side, d(I_out)/d(vpo) per side ---
+* AC at 10 Hz: R_out per side, d(I_out)/d(vpo) per side
 ac lin 1 10 10
 let rout_mohm = 1/abs(real(i(vo4p)))/1e6
 let gvpo_us = abs(real(i(vo5p)))*1e6
@@ -125,7 +125,7 @@ let a0 = $gval*rout_mohm
 echo "rout_mohm = $&rout_mohm"
 echo "a0 = $&a0"
 echo "gvpo_us = $&gvpo_us"
-* --- THD: 150 mV peak at 1 MHz, short-circuited outputs, 4 whole periods after 2 us ---
+* THD: 150 mV peak at 1 MHz, short-circuited outputs, 4 whole periods after 2 us
 tran 2n 6u 2u
 linearize i(vo1p) i(vo1n)
 let x = i(vo1p) - i(vo1n)
@@ -151,7 +151,7 @@ repeat 4
   echo "h$&k = $&hk"
   let k = k + 1
 end
-* --- fundamental into 10 pF against amplitude ---
+* fundamental into 10 pF against amplitude
 * py is the lag of the fundamental: the output of a lossless integrator is -cos for a sin input
 set gsmall = 1
 set psmall = 0
@@ -172,7 +172,7 @@ foreach amp 0.005 0.15
 end
 echo "gdf_pct = $&gdf_pct"
 echo "phdf_mrad = $&phdf_mrad"
-* --- lag with a dc differential input ---
+* lag with a dc differential input
 alter vd dc = 0.15
 ac lin 1 1meg 1meg
 let h = (v(o2p) - v(o2n))/v(vd)

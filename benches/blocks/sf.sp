@@ -17,13 +17,13 @@ cln outn 0 1p
 
 .control
 set num_threads=1
-* ---- supply current and output CM, from a supply ramp (input tone starts at 10 us)
+* supply current and output CM, from a supply ramp (input tone starts at 10 us)
 tran 10n 9u
 meas tran idd_ua avg i(vdd) from=8u to=9u
 let idd_ua = -idd_ua*1e6
 meas tran out_cm_v avg v(outp) from=8u to=9u
 print idd_ua out_cm_v
-* ---- small-signal gain and pole
+* small-signal gain and pole
 op
 ac dec 50 1k 1g
 let gd = abs(v(outp) - v(outn))
@@ -32,7 +32,7 @@ let g3 = gain / sqrt(2)
 meas ac pole when gd=g3 fall=1
 let pole_mhz = pole / 1e6
 print gain pole_mhz
-* ---- THD at 1 MHz, 300 mVpp differential
+* THD at 1 MHz, 300 mVpp differential
 tran 2n 16u 10u
 linearize v(outp) v(outn) v(vdd)
 let vd = v(outp) - v(outn)
