@@ -20,14 +20,15 @@ Whole-circuit benches
      - what it does
      - figures
    * - tune
-     - searches V_C for f0 = 1 MHz at the corner's V_P for Q = 10; f0 at V_C = 0.4 and 1.4 V; Q at V_C =
-       0.4 V with V_P = 1.4 V
+     - f0 at V_C = 0.4 and 1.4 V; a search of V_C for f0 = 1 MHz at the published V_P; the largest Q at
+       V_P = vdd, with V_C at both ends of the window and at the tuned value
      - vc_v, f0_err_pct, f0_lo_mhz, f0_hi_mhz, q_vpmax
    * - qtune
      - at the published V_C, searches V_P for Q = 5, 10 and 20
      - vp5_v, vp10_v, vp20_v, q5, q10, q20, f0_shift_pct, q_vdd, q_vp0
    * - thd
-     - tuned to 1 MHz and Q = 10, a 1 MHz tone scaled twice for 310 mVpp differential at BP
+     - tuned to 1 MHz and Q = 10, a 1 MHz tone set from the AC gain and scaled once by a first transient's
+       swing, for 310 mVpp differential at BP
      - vc_v, vp_v, thd_pct, vbp_mvpp
    * - im3
      - tuned as thd, two tones at 0.98 and 1.02 MHz for a 300 mVpp envelope at BP
@@ -45,7 +46,7 @@ Whole-circuit benches
      - supply current after a supply ramp, iref included
      - idd_ua
    * - nominal
-     - ring-down at the published V_C and V_P after a supply ramp and an input step
+     - ring-down at the published V_C and V_P after a supply ramp and a 20 mV differential input step at 40 us
      - f0_mhz, q, lp_gain
    * - tuned
      - ring-down tuned at the corner; V_P driven to vdd and released at 20 us
@@ -66,7 +67,10 @@ Leaf benches
 
 ``make blocks`` runs the leaves' own benches at tt (1.8 V, 27 C) from the project's root, on the netlists
 that ``make netlists`` writes. For another corner, a copy of the deck takes build/models/ss.spice or
-ff.spice in place of tt.spice and the corner's supply and temperature.
+ff.spice in place of tt.spice and the corner's supply and temperature (the ota deck also its common mode,
+0.45 or 0.55 V). The res and cap corners need signoff's model header, which these decks do not have. The
+cmfb deck's stand-in output stage holds its cascode gate at 0.51 V (the ota's sqd at tt) and sinks the
+ota's output current at I0 = 13 uA, 6.24 uA a side.
 
 .. list-table::
    :header-rows: 1
