@@ -43,7 +43,7 @@ C {lab_pin.sym} 20 350 0 1 {name=l116 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 410 0 1 {name=l117 sig_type=std_logic lab=cs}
 C {lab_pin.sym} -20 380 0 0 {name=l118 sig_type=std_logic lab=gsq}
 C {lab_pin.sym} 20 380 0 1 {name=l119 sig_type=std_logic lab=vdd}
-T {MT2: squarer copy into the tail: 11 units over MPD's 2, for the flattest G against amplitude over the five corners; L = 1, not 0.5, so the copy ratio holds against V_SD from 1.62 to 1.98 V (gsq stays near 20 MHz)} -20 425 0 0 0.2 0.2 {}
+T {MT2: squarer copy into the tail: 11 units over MPD's 2, for the flattest G against amplitude over the five corners; L 1 so that the copy ratio holds against V_SD from 1.62 to 1.98 V (gsq stays near 20 MHz)} -20 425 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 380 0 0 {name=MFA L=2 W=2.5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 350 0 1 {name=l120 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 410 0 1 {name=l121 sig_type=std_logic lab=spa}
@@ -103,7 +103,7 @@ C {lab_pin.sym} 620 710 0 1 {name=l156 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 620 770 0 1 {name=l157 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 580 740 0 0 {name=l158 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 620 740 0 1 {name=l159 sig_type=std_logic lab=vsub}
-T {MN1: mirror diode: 5 units of W/L 0.42, about half the g_m of a weakly inverted mirror at 6.5 uA (noise); L 1.75 sets the lag near 0.017 rad with the wiring and keeps flicker down} 580 785 0 0 0.2 0.2 {}
+T {MN1: mirror diode: 5 units of W/L 0.42, about half the g_m of a weakly inverted mirror at 6.5 uA (noise); L 1 keeps the lag near 0.011 rad with the wiring} 580 785 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 740 0 0 {name=MN2 L=1 W=0.42 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 710 0 1 {name=l160 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 920 770 0 1 {name=l161 sig_type=std_logic lab=vss}
