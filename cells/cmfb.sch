@@ -7,10 +7,10 @@ E {}
 T {cmfb: continuous-time common-mode feedback of one integrator (drives its own OTA only, review R2).} -200 -520 0 0 0.3 0.3 {}
 T {Differential-difference pair: senses (outp - vcm) + (outn - vcm) and sets vpo, the gate of the OTA output PMOS sources.} -200 -484 0 0 0.3 0.3 {}
 T {Sign: output CM above vcm -> less current in M1+M3 -> M10 sinks less, M2+M4 give more -> replica M12 carries less -> vpo rises.} -200 -448 0 0 0.3 0.3 {}
-T {vpo is a low-impedance replica node: gain A = dvpo/dvcm = (2+c)/(2c) * gm(M1)/gm(M12) with c = 0.75.} -200 -412 0 0 0.3 0.3 {}
+T {vpo is a low-impedance replica node: gain A = dvpo/dvcm = (2+c)/(2c) * gm(M1)/gm(M12) with c = 1.} -200 -412 0 0 0.3 0.3 {}
 T {Ports (order): vdd vss outp outn vcm vpo ib, as architecture.md. outp, outn, vcm: gates, 0.45..0.55 V with +-75 mV differential.} -200 -376 0 0 0.3 0.3 {}
 T {ib: the bias block sinks I0/4 from this port (M5 diode to vdd), so the cell's currents follow V_C as the OTA's do. vpo: to the gates of the OTA output sources, about 0.13 pF.} -200 -340 0 0 0.3 0.3 {}
-T {Current at tt, I0 = 13 uA: 3.3 uA (ib) + 2 x 3.3 uA (tails) + 2.4 uA (replica) = 12.3 uA (budget 12: 0.3 uA over).} -200 -304 0 0 0.3 0.3 {}
+T {Current at tt, I0 = 13 uA: 3.3 uA (ib) + 2 x 3.3 uA (tails) + 3.3 uA (replica) = 13.2 uA (budget 12: 1.2 uA over, for the replica pole).} -200 -304 0 0 0.3 0.3 {}
 T {Rule: M12 is a scaled copy of the ota's output source (same unit); its current c x ib must equal (its units / 20) x the ota's output current.} -200 -268 0 0 0.3 0.3 {}
 C {ipin.sym} -160 -200 0 0 {name=p1 lab=vdd}
 C {ipin.sym} -160 -170 0 0 {name=p2 lab=vss}
@@ -72,21 +72,21 @@ C {lab_pin.sym} 1420 230 0 1 {name=l34 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 1380 200 0 0 {name=l35 sig_type=std_logic lab=dx}
 C {lab_pin.sym} 1420 200 0 1 {name=l36 sig_type=std_logic lab=vsub}
 T {M9: self-biased cascode, twice M11: d1 sits at f, so M8 and M10 see equal V_DS (1:1.5 exact)} 1490 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 400 0 0 {name=M10 L=3 W=1 nf=1 mult=7 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 400 0 0 {name=M10 L=3 W=1 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 370 0 1 {name=l37 sig_type=std_logic lab=f}
 C {lab_pin.sym} 1420 430 0 1 {name=l38 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1380 400 0 0 {name=l39 sig_type=std_logic lab=dx}
 C {lab_pin.sym} 1420 400 0 1 {name=l40 sig_type=std_logic lab=vsub}
-T {M10: mirror output, 7 units = 1.75 x (M1+M3): c = 0.75 leaves 0.75 x ib (2.4 uA at tt) for the replica at balance; c = 0.5 gave a CM loop of 38 deg (replica pole too low)} 1490 380 0 0 0.2 0.2 {}
+T {M10: mirror output, 8 units = 2 x (M1+M3): c = 1 leaves ib (3.3 uA at tt) for the replica at balance, whose pole then clears the loop crossover at ff_cold, V_C 1.4 V, V_P at vdd, with the cmfb gain that holds the common-mode ring down kept} 1490 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 600 0 0 {name=M11 L=0.5 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 570 0 1 {name=l41 sig_type=std_logic lab=vpo}
 C {lab_pin.sym} 1420 630 0 1 {name=l42 sig_type=std_logic lab=f}
 C {lab_pin.sym} 1380 600 0 0 {name=l43 sig_type=std_logic lab=dx}
 C {lab_pin.sym} 1420 600 0 1 {name=l44 sig_type=std_logic lab=vsub}
 T {M11: cascode holding f at 0.12..0.19 V, far below ta, so M2/M4 stay saturated wherever vpo sits (first cut: vpo 0.79 V at ff_hot left them in triode)} 1490 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 0 0 0 {name=M12 L=1.5 W=0.5 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2200 0 0 0 {name=M12 L=1.5 W=0.5 nf=1 mult=11 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2220 -30 0 1 {name=l45 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2220 30 0 1 {name=l46 sig_type=std_logic lab=vpo}
 C {lab_pin.sym} 2180 0 0 0 {name=l47 sig_type=std_logic lab=vpo}
 C {lab_pin.sym} 2220 0 0 1 {name=l48 sig_type=std_logic lab=vdd}
-T {M12: replica of the OTA output source: 8 of its units (pfet_01v8_lvt W0.5 L1.5, diode). At balance it carries c x tail = 2.4 uA, and 8 units at 2.4 uA = 20 units at 6.1 uA, the ota output current.} 2290 -20 0 0 0.2 0.2 {}
+T {M12: replica of the OTA output source: 11 of its units (pfet_01v8_lvt W0.5 L1.5, diode). At balance it carries c x tail = 3.3 uA, and 11 units at 3.3 uA = 20 units at 6.0 uA, the ota output current.} 2290 -20 0 0 0.2 0.2 {}

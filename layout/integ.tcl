@@ -166,9 +166,9 @@ dev in $plvt 9 2 {d1 inp cs inn d2 inn cs inp d1} cs
 
 # tail, squarer feeds and bias diode, one interdigitated row; two more tail fingers on the left end
 set half {B B T B B FA}
-dev tail $plvt 2.5 2 [concat {vdd vdd vdd ib cs ib} [lrange [pairs vdd [units [concat $half [mirrorswap $half $swap]] \
+dev tail $plvt 5 2 [concat {vdd vdd vdd ib cs ib} [lrange [pairs vdd [units [concat $half [mirrorswap $half $swap]] \
     {B {ib ib ib} T {ib cs ib} FA {ib spa ib} FB {ib spb ib}}]] 2 end]] vdd
-dev mfc $plvt 2.5 4 [single vdd ib vnc] vdd
+dev mfc $plvt 5 4 [single vdd ib vnc] vdd
 
 # squarer tail mirror: six fingers on cs left of the diode pair and five right of it
 dev sqt $plvt 2.5 1 {vdd vdd vdd gsq cs gsq vdd gsq cs gsq vdd gsq cs gsq vdd gsq gsq gsq vdd gsq cs gsq vdd gsq cs gsq vdd gsq cs cs cs} vdd
@@ -206,14 +206,15 @@ dev c3a $plvt 6 2 [pairs tb {{outn dx outn}}] tb
 dev c4 $plvt 5.7 2 [pairs tb [lrepeat 2 {vcm f vcm}]] tb
 dev c3b $plvt 6 2 [pairs tb {{outn dx outn}}] tb
 
-# cmfb tails and mirrors, units of half width keep the 7 : 7 : 7 and 4 : 7 ratios in pairs
+# cmfb tails and mirrors, units of half width keep the 7 : 7 : 7 and 4 : 8 ratios in pairs
 set half {T6 T7 T5 T6 T7 T5 T6 T7 T5 T6}
 dev ct $plvt 0.5 2 [pairs vdd [units [concat $half T5 [mirrorswap $half $swap]] \
     {T5 {ibc ibc ibc} T6 {ibc ta ibc} T7 {ibc tb ibc}}]] vdd
-dev cn $nlvt 0.5 3 [pairs vss [units {F F E F E F E F E F F} {E {dx cd1 dx} F {dx f dx}}]] vsub
+dev cn $nlvt 0.5 3 [pairs vss [units {F E F F E F F E F F E F} {E {dx cd1 dx} F {dx f dx}}]] vsub
 dev m9 $nlvt 8 0.5 [pairs cd1 [lrepeat 2 {dx dx dx}]] vsub
 dev m11 $nlvt 8 0.5 [pairs f [list {dx vpo_c dx}]] vsub
-dev m12 $plvt 0.5 1.5 [pairs vdd [lrepeat 4 {vpo_c vpo_c vpo_c}]] vdd
+# eleven replica fingers: the last ends on vpo_c, and the dummy beyond it is tied to vpo_c
+dev m12 $plvt 0.5 1.5 [concat [lrange [pairs vdd [lrepeat 5 {vpo_c vpo_c vpo_c}]] 0 end-2] {vpo_c vpo_c vpo_c vpo_c}] vdd
 
 # phase lead: MP in its own deep n-well, its fingers alternating source and drain from the outer end; R_par over
 # the substrate
