@@ -40,13 +40,13 @@ alterparam ramp = 1
 reset
 .include lib/optran.inc
 save v(bpp) v(bpn)
-tran 5n 100u 0 5n
+tran 5n 60u 0 10n
 
 * rescale both tones
-* compression lowers the envelope, so both tones are scaled once by the first pass's swing; the
-* ring-up (Q/(pi f0) = 3.2 us) has settled long before the window
+* compression lowers the envelope, so both tones are scaled once by the first pass's swing over one
+* beat (25 us); the ring-up (Q/(pi f0) = 3.2 us) from the tones' start at 12 us has settled by 35 us
 let vbp = v(bpp) - v(bpn)
-meas tran m_pp1 pp vbp from=50u to=100u
+meas tran m_pp1 pp vbp from=35u to=60u
 let m_a2 = $s_a * 0.30 / m_pp1
 let m_b2 = $s_b * 0.30 / m_pp1
 set s_a = "$&m_a2"
@@ -60,7 +60,7 @@ alterparam vb = $s_b
 reset
 .include lib/optran.inc
 save v(bpp) v(bpn)
-tran 5n 100u 0 5n
+tran 5n 100u 0 10n
 linearize
 let vbp = v(bpp) - v(bpn)
 set wr_singlescale

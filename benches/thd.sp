@@ -1,5 +1,7 @@
 * thd at the bp output
-.param vi_amp=1m
+.param vi_amp=1m swing=0.31
+* control sees swing through .csparam, which takes the last .param of that name
+.csparam swing={swing}
 .include lib/fixture.spice
 xdut vdd 0 iref vc vp inp inn bpp bpn lpp lpn vcm biquad
 vip inp_s icm dc {vi_cm} ac 0.5 sin({vi_cm} {vi_amp/2} 1meg 15u)
@@ -21,11 +23,11 @@ set s_hi = $s_vdd
 echo "vc_v = $s_vc"
 echo "vp_v = $s_vp"
 
-* tone for 310 mVpp
+* tone for the target swing, differential volts peak to peak
 * m_h is still the ac response at the found V_C and V_P, from the last run of search_q.inc
 let m_mag = mag(m_h)
 meas ac m_g find m_mag at=1e6
-let m_amp = 0.155 / m_g
+let m_amp = swing / 2 / m_g
 set s_amp = "$&m_amp"
 
 * first pass from a supply ramp
@@ -34,14 +36,14 @@ alterparam ramp = 1
 reset
 .include lib/optran.inc
 save v(bpp) v(bpn)
-tran 5n 65u 0 5n
+tran 5n 65u 0 10n
 
 * rescale the tone
 * compression or a tone a little off the peak can leave the swing short, so the tone is scaled
 * once by the first pass's swing; the ring-up (Q/(pi f0) = 3.2 us) has settled by 55 us
 let vbp = v(bpp) - v(bpn)
 meas tran m_pp1 pp vbp from=55u to=65u
-let m_amp2 = $s_amp * 0.31 / m_pp1
+let m_amp2 = $s_amp * swing / m_pp1
 set s_amp = "$&m_amp2"
 let m_mvpp = 2 * m_amp2 * 1e3
 echo "vin_mvpp = $&m_mvpp"
@@ -51,7 +53,7 @@ alterparam vi_amp = $s_amp
 reset
 .include lib/optran.inc
 save v(bpp) v(bpn)
-tran 5n 65u 0 5n
+tran 5n 65u 0 10n
 linearize
 let vbp = v(bpp) - v(bpn)
 set wr_singlescale

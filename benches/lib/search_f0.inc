@@ -2,6 +2,8 @@
 * f0 is near linear in v_c: once both ends of the bracket have a peak, the next step interpolates
 * between them, at least 5 % of the bracket inside its ends; until then it bisects. a step with no peak
 * counts as below 1 mhz: that happens only at the low end, where the otas starve
+* each step sweeps 0.25..4 mhz on the grid of 1000 points a decade from 100 khz: a peak below the band
+* reads as no peak, below 1 mhz, as at the starved low end
 set s_vc = 0
 set s_f0 = -1
 set s_flo = -1
@@ -25,7 +27,7 @@ repeat 14
   alterparam vc_set = $s_vc
   reset
   .include optran.inc
-  ac dec 1000 100k 10meg
+  ac dec 1000 251.188643k 3.98107171meg
   let m_h = v(bpp) - v(bpn)
   .include ac_f0q.inc
   set s_f0 = "$&m_f0"

@@ -2,6 +2,8 @@
 * q rises with v_p, and 1/q is smoother in v_p than q: once both ends of the bracket have a q, the next
 * step interpolates 1/q between them, at least 5 % of the bracket inside its ends; until then it
 * bisects. a step with no q counts as above the target
+* each step sweeps 0.25..4 mhz on the grid of 1000 points a decade from 100 khz; v_c is tuned, so the
+* peak and both -3 db points lie inside for q of 1 and more
 set s_vp = 0
 set s_q = -1
 set s_f0 = -1
@@ -26,7 +28,7 @@ repeat 14
   alterparam vp_set = $s_vp
   reset
   .include optran.inc
-  ac dec 1000 100k 10meg
+  ac dec 1000 251.188643k 3.98107171meg
   let m_h = v(bpp) - v(bpn)
   .include ac_f0q.inc
   set s_q = "$&m_q"
