@@ -50,13 +50,16 @@ clean:
 typical: netlists layout
 	signoff sim signoff/biquad.toml nominal --corner tt
 
-# the tests, then the whole sign-off of both configurations; only SIGNOFF PASS is signed off, OPEN means all
-# that fails is pending
+# the tests, then the whole sign-off of both configurations and the model's testbench, side by side; only
+# SIGNOFF PASS is signed off, OPEN means all that fails is pending
 test: netlists layout
 	python3 -m pytest -q tests
 	@mkdir -p build
-	signoff run signoff/integ.toml | tee build/signoff_integ.log
-	signoff run signoff/biquad.toml | tee build/signoff.log
+	$(MAKE) -s model-test > build/model_test.log 2>&1 & m=$$!; \
+	signoff run signoff/integ.toml > build/signoff_integ.log 2>&1 & i=$$!; \
+	signoff run signoff/biquad.toml > build/signoff.log 2>&1; b=$$?; wait $$i; n=$$?; wait $$m; t=$$?; \
+	cat build/model_test.log build/signoff_integ.log build/signoff.log; \
+	echo "exit codes: model-test $$t, integ $$n, biquad $$b"; test $$t -eq 0
 	@echo "signoff/pending: not met or not built yet"
 	@cat signoff/pending
 	@for log in build/signoff_integ.log build/signoff.log; do \
@@ -87,3 +90,7 @@ build/lvs/integ.spice: spice/integ.spice build/lvs/ota.spice build/lvs/cmfb.spic
 # the layout picture committed in doc/, from the gds
 layout-png: build/layout/integ.gds
 	$(PYTHON_EXE) tools/layout_png.py build/layout/integ.gds doc/integ_layout.png 900
+
+include model/Makefile.inc
+include doc/datasheet.mk
+include tools/results.mk

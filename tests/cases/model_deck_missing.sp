@@ -1,0 +1,3 @@
+* a deck that includes a snippet that is not there
+.include model_deck_nothing.inc
+.end

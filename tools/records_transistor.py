@@ -1,0 +1,122 @@
+import argparse
+import csv
+import io
+import math
+import pathlib
+import re
+import sys
+
+# bench: record, figures from the deck's log, figures from the post script's log
+BENCHES = {
+    "ds_thd": ("thd", ("vin_mvpp", "vc_v", "vp_v"), ("thd_pct", "vbp_mvpp")),
+    "im3": ("im3", ("vin_mvpp", "vc_v", "vp_v"), ("im3_dbc", "vbp_mvpp")),
+}
+UNITS = {"thd_pct": "%", "im3_dbc": "dBc", "vbp_mvpp": "mVpp", "vin_mvpp": "mVpp", "vc_v": "V", "vp_v": "V"}
+# the im3 bench sizes its two tones for this envelope at the bandpass output
+IM3_ENVELOPE_MVPP = 300
+COLUMNS = ["record", "amplitude_mvpp", "figure", "value", "unit", "run"]
+
+
+class RecordsError(Exception):
+    pass
+
+
+def figures_in(path, names):
+    """The lines 'name = number' of a log for the names asked; each must be there once, and finite."""
+    if not path.is_file():
+        raise RecordsError(f"{path}: missing, so the run failed or has not finished")
+    found = {}
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"(\w+)\s*=\s*(\S+)", line.strip())
+        if match and match[1] in names:
+            if match[1] in found:
+                raise RecordsError(f"{path}: {match[1]} printed twice")
+            try:
+                found[match[1]] = float(match[2])
+            except ValueError:
+                raise RecordsError(f"{path}: {match[1]} is not a number ({match[2]!r})")
+            if not math.isfinite(found[match[1]]):
+                raise RecordsError(f"{path}: {match[1]} = {match[2]}")
+    if missing := [name for name in names if name not in found]:
+        raise RecordsError(f"{path}: no {', '.join(missing)}")
+    return found
+
+
+def corner_of(deck):
+    match = re.match(r"\* run at (\w+),", deck)
+    if not match:
+        raise RecordsError("the deck's first line names no corner")
+    return match[1]
+
+
+def swing_of(deck):
+    """The last value given to the swing parameter, as ngspice takes it, in volts."""
+    values = re.findall(r"(?im)^\.param\b.*?\bswing\s*=\s*([0-9.eE+-]+)", deck)
+    if not values:
+        raise RecordsError("the deck sets no swing")
+    return float(values[-1])
+
+
+def records_of(folder, corner):
+    """(record, amplitude in mVpp, {figure: value}) of every run of a signoff sim folder."""
+    runs = sorted(path.parent for path in pathlib.Path(folder).glob("spec/*/*/run.sp"))
+    if not runs:
+        raise RecordsError(f"{folder}: no run of signoff sim")
+    found = []
+    for run in runs:
+        bench = run.parent.name
+        if bench not in BENCHES:
+            raise RecordsError(f"{run}: bench {bench} makes no record")
+        record, deck_names, post_names = BENCHES[bench]
+        deck = (run / "run.sp").read_text()
+        try:
+            if corner_of(deck) != corner:
+                raise RecordsError(f"ran at {corner_of(deck)}, not {corner}")
+            amplitude = swing_of(deck) * 1e3 if record == "thd" else IM3_ENVELOPE_MVPP
+        except RecordsError as error:
+            raise RecordsError(f"{run / 'run.sp'}: {error}")
+        values = figures_in(run / "run.log", deck_names) | figures_in(run / "post.log", post_names)
+        found.append((record, amplitude, values))
+    return found
+
+
+def table(folders, corner, run):
+    rows, seen = [], set()
+    for folder in folders:
+        for record, amplitude, values in records_of(folder, corner):
+            if (record, amplitude) in seen:
+                raise RecordsError(f"{record} at {amplitude:g} mVpp is in two runs")
+            seen.add((record, amplitude))
+            rows += [[record, f"{amplitude:g}", name, f"{value:.6g}", UNITS[name], run] for name, value in values.items()]
+    rows.sort(key=lambda row: (row[0], float(row[1])))
+    text = io.StringIO()
+    writer = csv.writer(text, lineterminator="\n")
+    writer.writerow(COLUMNS)
+    writer.writerows(rows)
+    return text.getvalue()
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="records_transistor.py")
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--run", required=True, help="the run's name, written in every row")
+    parser.add_argument("--out", required=True)
+    parser.add_argument("folders", nargs="+", metavar="SIM_FOLDER", help="a folder of signoff sim, build/signoff/*.sim.*")
+    args = parser.parse_args(argv[1:])
+    if not args.run.strip():
+        print("error: the run needs a name", file=sys.stderr)
+        return 2
+    try:
+        text = table(args.folders, args.corner, args.run.strip())
+    except (RecordsError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    out = pathlib.Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(f"{args.out}: {len(text.splitlines()) - 1} figures")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

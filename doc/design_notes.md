@@ -1,14 +1,11 @@
-ardentbiquad: design notes
-==========================
+# ardentbiquad: design notes
 
 Each design failure met on the way, with its cause and its fix. Figures are from the schematic at the
 corner named, from the block benches (benches/blocks/) or the biquad benches (benches/), as each note says.
 
-Leaf cells (first cut, block benches at tt unless said)
--------------------------------------------------------
+## Leaf cells (first cut, block benches at tt unless said)
 
-ota, ota_damp
-~~~~~~~~~~~~~
+### ota, ota_damp
 1. **G 7% low and compressed at the peak.** Cause: the NMOS output mirror devices had only 0.18 V of V_DS
    under their cascode. Fix: a higher NMOS cascode bias and a cascode of lower V_GS (wider).
 2. **THD 1.56% at 1 MHz against 0.23% at 100 kHz.** Cause: a slow node in the squarer-to-tail mirror (one
@@ -32,8 +29,7 @@ ota, ota_damp
    +3.2 mrad, an NMOS cascode on MQM (gate on vnc) by +0.9 mrad, each for a smaller gain spread. Fix: only
    the PMOS copy is lengthened; the NMOS copy stays at L = 1 without a cascode.
 
-cmfb
-~~~~
+### cmfb
 1. **Replica of another width: vpo 66 mV off.** Cause: SKY130's threshold depends on W, so a W = 0.86 replica
    does not track a W = 4 source at equal current density. Fix: the replica is made of the source's own unit.
 2. **Plain replica diode against a cascoded source: vpo 40..66 mV off.** Cause: channel-length modulation
@@ -46,8 +42,7 @@ cmfb
    the same V_DS.
 6. **Dense mirror units put dx at 0.67 V at ff_hot (M1/M3 nearly in triode).** Fix: 4 : 6 units of W1 L3.
 
-bias, sf
-~~~~~~~~
+### bias, sf
 1. **V_C amplifier out of range (V_0 about -0.2 V, loop gain about 5).** Cause: an LVT PMOS input pair could
    not let the amplifier's output reach vs + V_GS(M24). Fix: a regular-V_T PMOS pair lifts the tail node.
 2. **Mirror ratios 6..10% off.** Cause: devices of different widths fall in different model bins. Fix: one
@@ -57,8 +52,7 @@ bias, sf
 4. **The min selector pulled vcm down 35 mV at ss_cold.** Cause: the selector in moderate inversion let the
    replica side take 14% of the current. Fix: a 4x wider selector and the replica drop cut to 0.25 V.
 
-Integration into the biquad (biquad benches, tt)
-------------------------------------------------
+## Integration into the biquad (biquad benches, tt)
 
 1. **The cmfb's replica did not match the ota's output sources: vpo would have needed about 0.56 V more.**
    Cause: the cmfb was designed against a stand-in output stage (pfet_01v8 W1 L2 with a self-cascode); the
@@ -78,13 +72,13 @@ Integration into the biquad (biquad benches, tt)
    units (and both replicas) at L = 1.5 um instead of 3 um, which halves the gate capacitance on vpo:
    67.4 degrees, worst of V_C 0.4/0.94/1.4 V and V_P 0/0.93 V/vdd, both loops. Its cost, from the ota's
    block bench: output resistance 27 -> 14.6 MOhm per side, DC gain 1710 -> 918, so about 450 on the BP node
-   with its three OTA outputs, a little under the architecture's budget of 500 (the lead G*r absorbs 1/A0,
+   with its three OTA outputs, a little under the architecture's budget of 500 (the lead G\*r absorbs 1/A0,
    and the Q rows hold); cascoding the sources harder is the way back.
 4. **Q = 20 out of reach (15.2 at V_P = vdd).** Cause: MP W/L = 9/1.5 leaves r = 530 Ohm at V_P = 1.8 V,
    a lead of 0.033 per integrator against a lag of 0.026. Fix: W = 16 um: Q = 5, 10, 20 at V_P = 0.72,
    0.93, 1.46 V at tt, and Q = 24.6 at V_P = vdd.
 5. **Q far above 20 with V_P at the supply at the bottom of the V_C window (second review, case 2).** Cause:
-   MP's lead G*r falls with G while the OTA's lag does not, and it is smallest where MP is strongest (V_P =
+   MP's lead G\*r falls with G while the OTA's lag does not, and it is smallest where MP is strongest (V_P =
    vdd = 1.98 V, fast and cold). Three attempts, each run on tune at ss_cold and at the ff, -20 C, 1.98 V
    crossing (the row q_vpmax, at most 40, holds at the three CI corners since attempt 2):
 
@@ -95,17 +89,16 @@ Integration into the biquad (biquad benches, tt)
      crossing 36.7, ss_cold 34.1, tt 31.5, but Q = 10 moved down to V_P = 0.82 V, where MP's overdrive is
      small, and mc at ss_cold fell to Q 7.50..9.26 (6 of 30 samples below 8; review R9). Reverted.
 
-   The crossing stays on the pending list with its best figure in the kept design (41.0). A way out that
-   keeps R9 is a smaller spread of the OTA's lag, or a V_P that tracks V_C (the later tuning loop).
+   The crossing stayed on the pending list with its best figure in that design (41.0); with the lag of the
+   closing pass's ota it holds: closing run 2 gives at most 29.4 over the five corners (ff_cold is ff,
+   -20 C, 1.98 V) and 25.2 with high R and C at that point (doc/design_review.md, Crossings).
 6. **A transient bench lost its input common-mode offset.** Cause: nominal's and tuned's step sources started
    their PWL at 0 V, so the crossing runs with the input CM at vcm +-50 mV ran at vcm in the transient.
    Fix: the PWL levels carry vi_cm.
 
-Second pass: five corners and the drawn integrator
---------------------------------------------------
+## Second pass: five corners and the drawn integrator
 
-bias (scratch decks at each corner, then tune and biasloop through ``signoff sim``)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+### bias (scratch decks at each corner, then tune and biasloop through `signoff sim`)
 
 1. **The tuning window was spent by the corner spread.** With I0 = V_C/54 kOhm the first cut needed
    V_C = 1.438 V at ss_hot and 0.397 V at ff_cold. Cause: a transfer through the origin leaves f0
@@ -127,8 +120,7 @@ bias (scratch decks at each corner, then tune and biasloop through ``signoff sim
 6. **An open vp held its last voltage.** Fix: M19 pulls about 0.08 uA from vp, taken from iref; an open vp
    falls from 1.8 V to 0.1 V in about 13 us in the biquad at tt.
 
-integ layout (``make layout``, ``signoff run signoff/integ.toml``)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+### integ layout (`make layout`, `signoff run signoff/integ.toml`)
 
 1. **Bodies untied in LVS.** The body pin started 25 nm outside the ring's metal1. Fix: it starts 0.5 um
    inside.
@@ -145,8 +137,7 @@ integ layout (``make layout``, ``signoff run signoff/integ.toml``)
    area), 4.5% of C, on top of the MIM model. It is likely an overestimate, since the MIM top plate lies between
    the two metals; it is kept, which lowers f0 at a given V_C and is the pessimistic side for the tuning window.
 
-Closing pass (``signoff run signoff/biquad.toml``, extracted integrator)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+### Closing pass (`signoff run signoff/biquad.toml`, extracted integrator)
 
 1. **Two-tone IM3 missed at every corner; three attempts on the ota.** Figures are im3 at tt, ss_cold,
    ss_hot, ff_cold and ff_hot, in dBc, against at most -40.
@@ -154,9 +145,11 @@ Closing pass (``signoff run signoff/biquad.toml``, extracted integrator)
    - attempt 1, mirrors of five 0.42 um units at a higher overdrive, MT2 at L 0.5 (first run of the closing
      pass, extracted): -48.0, -21.6, -30.8, -34.0, -36.6;
    - attempt 2, MB0, MT1 and the follower sources at L 4, MT2 and MPD at L 1 with 15 units, a cascode on the
-     x2 copy (schematic, ``signoff sim ... im3 --schematic``): -38.8, -32.5, -42.2, -35.1, -49.1;
+     x2 copy (schematic, `signoff sim ... im3 --schematic`): -38.8, -32.5, -42.2, -35.1, -49.1;
    - attempt 3 (kept, ota notes 5 and 6), MPD and MT2 at W 2.5 L 1 with 11 units over 2, six MT1 units:
      -38.5, -31.0, -39.0, -35.3, -43.6 on the schematic; -38.9, -28.9, -34.8, -32.6, -38.1 extracted.
+   - the same ota after the common-mode repair of note 3 (tail at W 5), closing run 2, extracted: -38.3, -29.7,
+     -34.0, -31.0, -34.7.
 
    The pair cannot move nearer strong inversion at a fixed G and current (gm/Id about 9.6 at every corner).
    What drifts is the squarer-to-tail copy ratio and the lag's change with amplitude, which the block bench
@@ -165,13 +158,106 @@ Closing pass (``signoff run signoff/biquad.toml``, extracted integrator)
    the new ota, so MP's lead at vdd was too large. Fix: MP at W 29 in two fingers; Q = 20 at V_P = 1.659 V,
    20.8 at vdd, q_vpmax 24.1..28.6 over the five corners. Its cost is R9: Q = 10 moved to V_P = 0.854 V, and
    mc_q at ss_cold spans 8.17..9.37 (30 samples) against a floor of 8.
-3. **int2's common-mode loop reads a negative loop gain at ss_cold.** At 0.1 Hz, T is -9573 for int2 and
-   +10792 for int1; int2's phase rises from -180 degrees towards -90 degrees with an open-loop pole near
-   200 Hz in the right half plane, so LP's common-mode node has a negative conductance while the loop is
-   open. The closed loop settles in every transient bench at that corner. The cause is not found yet, and
-   the row stays on the pending list.
+3. **int2's common-mode loop read a negative loop gain at ss_cold, V_C = 1.4 V, and ff_cold's margin was
+   53.8 degrees.** Cause, from copies of cmloop's deck with each loop's gain printed (schematic and
+   extracted alike): at ss_cold and V_C = 1.4 V the tail MT1 sat 0.1 V above its V_SD,sat (0.29 against
+   0.19 V), where its g_ds (4.8 uS, with 7 uS from MT2) turns the input common mode into output
+   common-mode current. int1 (LP in, BP out) and int2 (BP in, LP out) pass the common mode with the same
+   sign, so the two close a ring; with int2's loop open the ring's gain passed 1 and put a pole in the right
+   half plane (T = -2708 at 1 Hz on the schematic). ff_cold's figure is a second fault: at V_C = 1.4 V and
+   V_P at vdd the cmfb's replica pole sat near the loop's 5 MHz crossover. Fix: MB0, MT1, the follower
+   sources and MFC at W 5 (W/L 2.5), so the tail keeps 0.1 V more; the ring still adds gain, but both loops
+   read positive at every corner (T = 163 and 1106 at ss_cold, V_C = 1.4 V). And the cmfb at c = 1 (M10
+   8 units, replica M12 11 units, 0.9 uA more per cmfb at tt): 60.8 degrees at that ff_cold point on the
+   schematic. Tried on the way, each with im3 at the corners named (schematic):
+
+   - a wider PMOS cascode and squarer diode, which took MS out of triode: the sign stayed negative;
+   - the tail at W 7.5 (T = 104 and 380, nearer the loops' own gain): im3 -27.3 dBc at ff_cold against -34.7;
+   - c = 1.5 (66 degrees): it halves the cmfb's gain that holds the ring down, and im3 at ff_hot fell from
+     -44.0 to -35.2 dBc;
+   - MT2 at 9, 10 or 12 units with the W 7.5 tail and c = 1.5: no count serves both ss_cold and ff_cold (-21.4 and
+     -35.1, -26.6 and -35.8, -36.8 and -22.0 dBc).
+
+   The cmfb's current is now 13.2 uA at tt, 1.2 uA over the architecture's 12.
 4. **A whole run took 67 minutes with the extracted integrator.** Cause: the extracted netlist holds each
    finger as a device, and every search step ran a 300 us pseudo-transient. Fix: 100 us, which gives the f0
    and Q of 300 us within 0.005 % at every corner at V_C = 0.4 and 1.4 V (scratch decks from the run's own
    headers), and searches that interpolate once both ends of their bracket are known (14 steps to about 5).
    The same run takes 26 minutes.
+5. **CI took 32.4 minutes (closing run 2's tree), over its 30.** Cause: every AC step still ran 100 us of
+   pseudo-transient at a 100 ns step, 9 of its 11 seconds; cmloop runs 36 of them at each corner. Fix: 40
+   us. On this circuit it gives the f0 and Q of 300 us within 0.006 % and 0.014 % at all five corners (V_C
+   and V_P at the published point, and V_C = 0.4 and 1.4 V with V_P at vdd; copies of the run's tune deck
+   with the sign-off's ngspice settings). Closing run 3, the whole sign-off with it, moved no figure of
+   closing run 2 by more than 0.03 %, but for f0_tune_err and q_f0_shift, near zero, which moved by 0.0003
+   and 0.0012 points; cm_pm and bias_pm moved by at most 0.001 degrees. Note 2's 7 % at 40 us was the first
+   circuit's. A 1 us step leaves f0 up to 3.4 % off, so the step stays. `make test` then took 24.6 minutes
+   in the working tree, and `.ci/run` 1388 s (23.1 minutes) in a fresh clone with an empty HOME. Tried and
+   not kept: the Illinois rule in both searches, which took the steps of three corners from 36 to 34 (13 to
+   9 at ff_cold, 10 to 12 at ss_hot; copies of thd's deck without the sign-off's ngspice settings).
+
+## Third pass: the real-number model
+
+### model bench (`signoff sim signoff/biquad.toml model --corner tt`, scratch copies of its decks at tt)
+
+1. **The model's f0 read 2.9..5.3 % high and its Q 9..10 % low.** Cause: nothing loaded the nodes but the
+   integrator and the wiring; the input pairs of gm2 and gm3 on BP and of gm1 on LP add 245 fF a side at
+   11.6 uA (the squarer's devices share the inputs). Fix: the ota deck reads each cell's input admittance
+   through sense sources, and the model adds it at the node that drives it. f0 then read -0.8, +0.2 and
+   +1.6 % at V_C = 0.5, 0.9 and 1.3 V (a linear analysis of the parameters in numpy).
+2. **The f0 error grew with V_C.** Cause: the input capacitance rises from 245 to 299 fF and the output
+   capacitance from 47 to 92 fF between 11.6 and 28.4 uA, while the model took both at V_C = 0.9 V. Fix: CO
+   and CI are columns of the ota tables against IB. f0 then read -0.35, -0.11 and +0.19 %.
+3. **Q still read about 5 % low.** Cause: the ota inside the drawn integrator lags 11 % more than the
+   schematic ota (2.24 against 2.01 ns at 11.6 uA) and its lag grows twice as fast with the input (KT 67
+   against 33 per V^2): the extracted wiring on the mirror nodes. Fix: a second table, oint, measured on the
+   drawn integrator with its outputs held through sense sources (deck integ_ota), for gm1 and gm2; gm_i and
+   gm3 stay the schematic cells that they are.
+4. **Q at V_P = 0.674 V read 6 % low.** Cause: r(V_P) on a 0.1 V grid, interpolated linearly across MP's
+   steep region (2.6 to 1.3 kOhm between 0.6 and 0.7 V). Fix: a 0.025 V grid. The model's Q then read
+   within 0.7 % at the published V_P and within 2.03 % over the Q = 5, 10 and 20 settings at tt.
+5. **THD never reached 1 %.** Cause: the model had no limit on the output swing, so the OTA's own
+   saturation only compressed the tone, and the bandpass filtered the harmonics: 0.98 % at 0.15 V in and
+   0.95 % at 0.3 V, 8.7 and 12.7 dB into compression. Fix: each OTA's output current against its differential output
+   voltage, input at rest, beyond its linear output conductance (table oout, at the V_C = 0.9 V current).
+   1 % THD then lay at 769 mVpp at tt, with the gain 2.6 dB above its small-signal value: the lag's growth
+   with the input raises Q before the output limits.
+6. **At ss_cold and ss_hot THD stays below 1 % up to 0.3 V in** (0.72 and 0.87 %, seen in the first run of
+   the model fault): the output compresses first. Fix: the bench takes the range at that largest swing and
+   prints dr_thd_reached = 0; it no longer fails its search.
+7. **The model reads more distortion than the transistors.** THD at 300 and 600 mVpp is 4.5 and 4.0 dB above
+   the transistors' (0.133 against 0.079 %, 0.559 against 0.352 %), and IM3 at a 300 mVpp envelope 6.6 dB
+   above (-31.7 against -38.3 dBc); at 150 mVpp THD agrees within 0.7 dB (doc/records/model_vs_transistor.csv,
+   records run 2 of issue 7; the transistor points are records run 1 on d9ee94d). With KT at zero the model's
+   THD at 300 mVpp falls to 0.045 %, so the lag's growth with the input carries it. Checked and not the cause:
+   a 1 MHz tone of 0.1 V on each OTA alone, its third harmonic split into the static cubic and the lag term,
+   gives KT within 10 % of the DC-offset figure that the model uses (70.6 against 67.1 per V^2 for the drawn
+   ota at 11.6 uA) and moves the model's THD at 300 mVpp by less than 1 %. The drawn ota's KT, in gm1 and gm2,
+   carries it: with that one term at zero (gm_i's and gm3's kept) the model's THD at 300 mVpp is 0.040 %, with
+   gm3's or gm_i's at zero it does not move (parameters of closing run 1 of issue 7, tt). The drawn ota's KT
+   is twice the schematic ota's (67 against 33 per V^2 at 11.6 uA); the extracted capacitance on the squarer's
+   node sqd, which drives the PMOS cascode gates, is one candidate for that, not checked. Untried: the lag's
+   dependence measured in the loop, where the mirror's common-mode current follows both halves' inputs and the
+   cmfb holds the output common mode. The comparison stays open in signoff/pending.
+8. **The THD search landed inside a jump.** At tt the model's THD goes from 0.58 % at 589 mVpp to 1.27 %
+   at 819 mVpp with no swing between (the amplitude sweep of records run 2): the lag's growth with the
+   input raises Q with the swing, and the resonance's amplitude jumps, as a hardening resonance does. The
+   bisection's midpoint then read 0.62 % as "1 %". Fix: the search returns the bracket's lower end, the
+   largest input with THD below 1 %; the range is taken there, below the jump.
+9. **CI time.** The bench at first took 4.8 minutes at tt with three simulations at once, 7.7 minutes of
+   processor. Fixes: the ota deck's DC sweeps at 20 and 40 mV steps (54 to 31 s; the transconductance is
+   read at +-10 mV by interpolation, exact for a line), the integrator's deck split in two that run side by
+   side, the model's noise drawn once every 4 steps (a zero-order hold keeps the density within 0.6 % up
+   to 10 MHz), and 9 halvings in the THD search (1.1 % in amplitude). `.ci/run` then took 2005 s (33.4
+   minutes, fresh clone of aff000a): spec 1348 s, and the model fault's rerun about 9 minutes, of which 8.5
+   went to the Q deck at tt, whose search for Q = 20 runs all 14 steps when the fault holds Q below 15.
+   Fixes: the Q comparison is its own bench, model_q, at tt only, so the fault on model_f0 does not rerun
+   it; the THD search evaluates two amplitudes at once (6 rounds of thirds, 0.8 % in amplitude); the noise
+   run is 200 us. `.ci/run` then took 1924 s (fresh clone of 2255c73): spec 1614 s, of which the last 6
+   minutes were model_q, started last among the project's rows, and the faults 294 s. Fixes: model_q's row
+   first among the project's rows; its deck takes Q = 10 at the published V_P and searches only Q = 5 and
+   20; each bench starts its whole-circuit deck first; the ota deck's static sweep at 50 mV steps, with G
+   and TAU from the 1 MHz admittance (G = |y| (1 + (w TAU)^2)^0.5), and the output sweep at every third IB
+   (38 s of the deck's 42 were the DC sweeps; it now ends in 24 s beside five other simulations); the THD
+   runs settle 20 us, 6 time constants at Q = 10. `.ci/run` then took 1592 s (26.5 minutes, fresh clone of
+   8298d17, closing run 1 of issue 7): spec 1354 s, faults 224 s.
