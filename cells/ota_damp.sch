@@ -26,36 +26,36 @@ C {lab_pin.sym} 320 230 0 1 {name=l105 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 280 200 0 0 {name=l106 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 320 200 0 1 {name=l107 sig_type=std_logic lab=cs}
 T {M2: input pair, inn side: matched to M1} 280 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 200 0 0 {name=MB0 L=2 W=2.5 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 200 0 0 {name=MB0 L=2 W=5 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 170 0 1 {name=l108 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 230 0 1 {name=l109 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 580 200 0 0 {name=l110 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 620 200 0 1 {name=l111 sig_type=std_logic lab=vdd}
-T {MB0: I0 diode: 16 units of 0.81 uA at I0 = 13 uA; W/L 1.25 keeps V_SD,sat low for the tail and follower sources} 580 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 200 0 0 {name=MT1 L=2 W=2.5 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {MB0: I0 diode: 16 units of 0.81 uA at I0 = 13 uA; W/L 2.5 keeps V_SD,sat low for the tail and follower sources} 580 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 200 0 0 {name=MT1 L=2 W=5 nf=1 mult=6 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 170 0 1 {name=l112 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 230 0 1 {name=l113 sig_type=std_logic lab=cs}
 C {lab_pin.sym} 880 200 0 0 {name=l114 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 920 200 0 1 {name=l115 sig_type=std_logic lab=vdd}
-T {MT1: fixed part of the tail: 6 units of I0/16; with MT2 sets G = 63 uS at I0 = 13 uA} 880 245 0 0 0.2 0.2 {}
+T {MT1: fixed part of the tail: 6 units of I0/16; with MT2 sets G = 63 uS at I0 = 13 uA; W 5 holds it clear of triode at ss_cold, V_C 1.4 V, where the input common mode would steer the tail} 880 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 380 0 0 {name=MT2 L=1 W=2.5 nf=1 mult=11 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 350 0 1 {name=l116 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 410 0 1 {name=l117 sig_type=std_logic lab=cs}
 C {lab_pin.sym} -20 380 0 0 {name=l118 sig_type=std_logic lab=gsq}
 C {lab_pin.sym} 20 380 0 1 {name=l119 sig_type=std_logic lab=vdd}
 T {MT2: squarer copy into the tail: 11 units over MPD's 2, for the flattest G against amplitude over the five corners; L 1 so that the copy ratio holds against V_SD from 1.62 to 1.98 V (gsq stays near 20 MHz)} -20 425 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 380 0 0 {name=MFA L=2 W=2.5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 380 0 0 {name=MFA L=2 W=5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 350 0 1 {name=l120 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 410 0 1 {name=l121 sig_type=std_logic lab=spa}
 C {lab_pin.sym} 280 380 0 0 {name=l122 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 320 380 0 1 {name=l123 sig_type=std_logic lab=vdd}
-T {MFA: follower-a source: I0/8} 280 425 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 380 0 0 {name=MFB L=2 W=2.5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {MFA: follower-a source: I0/8, two MB0 units (W/L 2.5) so that it keeps V_SD,sat under spa at ss_cold, V_C 1.4 V} 280 425 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 380 0 0 {name=MFB L=2 W=5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 350 0 1 {name=l124 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 410 0 1 {name=l125 sig_type=std_logic lab=spb}
 C {lab_pin.sym} 580 380 0 0 {name=l126 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 620 380 0 1 {name=l127 sig_type=std_logic lab=vdd}
-T {MFB: follower-b source: I0/8} 580 425 0 0 0.2 0.2 {}
+T {MFB: follower-b source: I0/8, two MB0 units (W/L 2.5) so that it keeps V_SD,sat under spb at ss_cold, V_C 1.4 V} 580 425 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 380 0 0 {name=MLA L=4 W=2 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 350 0 1 {name=l128 sig_type=std_logic lab=spa}
 C {lab_pin.sym} 920 410 0 1 {name=l129 sig_type=std_logic lab=vss}
@@ -252,7 +252,7 @@ C {lab_pin.sym} 620 2150 0 1 {name=l345 sig_type=std_logic lab=mo2c}
 C {lab_pin.sym} 620 2210 0 1 {name=l346 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 580 2180 0 0 {name=l347 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 620 2180 0 1 {name=l348 sig_type=std_logic lab=vsub}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1640 0 0 {name=MFC L=4 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1640 0 0 {name=MFC L=4 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 1610 0 1 {name=l349 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 1670 0 1 {name=l350 sig_type=std_logic lab=vnc}
 C {lab_pin.sym} 880 1640 0 0 {name=l351 sig_type=std_logic lab=ib}
