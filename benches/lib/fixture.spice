@@ -14,8 +14,10 @@ vvp vp_s 0 dc {vp_set} pwl(0 {vp_set*(1-ramp)} {t_vp0} {vp_set*(1-ramp)} {t_vp1}
 svp vp_s vp rel 0 release
 .model release sw vt=0.5 vh=0.1 ron=1k roff=1e13
 vrel rel 0 dc 1 pwl(0 1 {t_rel} 1 {t_rel+10n} 0)
-* inputs through 1 kOhm a side around a copy of vcm (vi_cm moves it for a crossing run)
-ecm icm 0 vcm 0 1
+* inputs through 1 kOhm a side from the vcm port itself, which they load as the driving stage would;
+* icm is that port, joined by a 0 V source that reads the current drawn from it, and the input
+* sources' own dc value (vi_cm) moves the input common mode for a crossing run
+vicm vcm icm dc 0
 rip inp_s inp 1k
 rin inn_s inn 1k
 * the next stage
