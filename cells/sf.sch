@@ -44,3 +44,13 @@ C {lab_pin.sym} 1900 -70 0 1 {name=l18 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1860 -100 0 0 {name=l19 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1900 -100 0 1 {name=l20 sig_type=std_logic lab=outn}
 T {M5: follower of inn, as M4, own n-well tied to outn} 1820 -50 0 0 0.2 0.2 {}
+C {capa.sym} 0 200 0 0 {name=CW1 m=1 value=11f footprint=1206 device="wire estimate" lvs_ignore=open}
+C {lab_pin.sym} 0 170 0 1 {name=l21 sig_type=std_logic lab=ib}
+C {lab_pin.sym} 0 230 0 1 {name=l22 sig_type=std_logic lab=vss}
+C {capa.sym} 100 200 0 0 {name=CW2 m=1 value=8f footprint=1206 device="wire estimate" lvs_ignore=open}
+C {lab_pin.sym} 100 170 0 1 {name=l23 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 100 230 0 1 {name=l24 sig_type=std_logic lab=vss}
+C {capa.sym} 200 200 0 0 {name=CW3 m=1 value=8f footprint=1206 device="wire estimate" lvs_ignore=open}
+C {lab_pin.sym} 200 170 0 1 {name=l25 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 200 230 0 1 {name=l26 sig_type=std_logic lab=vss}
+T {CW1..CW3: estimated wiring, about 0.2 fF per um (ib about 55 um over M1..M3, each output about 40 um); dropped from the LVS netlist (lvs_ignore)} -100 260 0 0 0.2 0.2 {}
