@@ -160,9 +160,11 @@ set swap {N1 N2 N2 N1 O1 O2 O2 O1 S1 S2 S2 S1 FA FB FB FA T6 T7 T7 T6 d1 d2 d2 d
 # nets inside a series stack get no pin
 set inner {mr1a mr1b mr1c mr2a mr2b mr2c}
 
-# ota input pair, common centroid (ABBA); fingers of 9 um keep the model of the 18 um device, whose G narrower
-# fingers lower by 2 to 6%, and leave no room for dummies, which would hang on d1 and d2
-dev in $plvt 9 2 {d1 inp cs inn d2 inn cs inp d1} cs
+# ota input pair: two actives, each one inp and one inn finger between end dummies, the second the mirror image of
+# the first, so that both devices see the same ends and d1 and d2 each have two stripes beside a dummy; 9 um
+# fingers keep the model bin of the 18 um device; a dummy beside a drain has its gate and far stripe on cs
+dev ina $plvt 9 2 {cs cs d1 inp cs inn d2 cs cs} cs
+dev inb $plvt 9 2 {cs cs d2 inn cs inp d1 cs cs} cs
 
 # tail, squarer feeds and bias diode, one interdigitated row; two more tail fingers on the left end
 set half {B B T B B FA}
@@ -278,7 +280,7 @@ proc row {cells y} {
 set rows {
     {mk1 0 mrk 2 mk2 2 mfd 2}
     {mira 0 rep 1 mirb 1 sqn 2}
-    {in 0 sqa 2 sqb 2}
+    {ina 0 inb 2 sqa 2 sqb 2}
     {cn 0 m9 2 m11 2}
     {tail 0 mfc 2 sqt 2 mc1 2 mc2 2 m12 2}
     {ms 0}
