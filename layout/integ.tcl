@@ -140,6 +140,19 @@ proc sinks {drains gates} {
 # a single-finger device between end dummies tied to its own terminals
 proc single {s g d} {list $s $s $s $g $d $d $d}
 
+# stripes of devices on one source, drains listed from the left: each end drain has one finger and a dummy
+# beyond it, each other drain two fingers
+proc drains {source drains gate} {
+    set p [lrepeat 2 [lindex $drains 0]]
+    set n [llength $drains]
+    for {set i 0} {$i < $n} {incr i} {
+        if {$i > 0} {lappend p $gate}
+        lappend p [lindex $drains $i]
+        if {$i < $n - 1} {lappend p $gate $source}
+    }
+    lappend p [lindex $drains end] [lindex $drains end]
+}
+
 # the mirror image of a unit sequence, each unit traded for its partner
 proc mirrorswap {seq map} {
     set out {}
@@ -155,7 +168,7 @@ proc units {names table} {
 
 set nlvt sky130_fd_pr__nfet_01v8_lvt
 set plvt sky130_fd_pr__pfet_01v8_lvt
-set swap {N1 N2 N2 N1 O1 O2 O2 O1 S1 S2 S2 S1 FA FB FB FA T6 T7 T7 T6 d1 d2 d2 d1 on1 on2 on2 on1}
+set swap {N1 N2 N2 N1 O1 O2 O2 O1 S1 S2 S2 S1 FA FB FB FA d1 d2 d2 d1 on1 on2 on2 on1}
 
 # nets inside a series stack get no pin
 set inner {mr1a mr1b mr1c mr2a mr2b mr2c}
@@ -175,9 +188,11 @@ dev mfc $plvt 5 4 [single vdd ib vnc] vdd
 # squarer tail mirror: six fingers on cs left of the diode pair and five right of it
 dev sqt $plvt 2.5 1 {vdd vdd vdd gsq cs gsq vdd gsq cs gsq vdd gsq cs gsq vdd gsq gsq gsq vdd gsq cs gsq vdd gsq cs gsq vdd gsq cs cs cs} vdd
 
-# squarer pairs, units of half width keep the 4 : 1 ratio in pairs
-dev sqa $plvt 1 4 [pairs spa [units {L L Q L L} {L {inp vss inp} Q {inn sqd inn}}]] spa
-dev sqb $plvt 1 4 [pairs spb [units {L L Q L L} {L {inn vss inn} Q {inp sqd inp}}]] spb
+# squarer pairs, 2 um fingers: MLA's four about MQA's one, the dummy beside sqd with gate and far stripe on spa;
+# sqb is the mirror image of sqa
+set squarer {spa spa spa inp vss inp spa inn sqd spa spa inp vss inp spa spa spa}
+dev sqa $plvt 2 4 $squarer spa
+dev sqb $plvt 2 4 [string map {spa spb inp inn inn inp} [lreverse $squarer]] spb
 dev sqn $nlvt 0.75 1 [pairs vss [units {M D M} {M {sqd gsq sqd} D {sqd sqd sqd}}]] vsub
 
 # nmos mirrors, five fingers a device: one half ends on on1 and d1, its mirror image on on2 and d2, so that
@@ -200,21 +215,23 @@ dev ms $plvt 0.5 1.5 [pairs vdd [units [concat $half P [mirrorswap $half $swap]]
 dev mc1 $plvt 1 1 [pairs outp [lrepeat 5 {sqd xp sqd}]] vdd
 dev mc2 $plvt 1 1 [pairs outn [lrepeat 5 {sqd xn sqd}]] vdd
 
-# cmfb pairs, common centroid in each well: the outp (outn) device split about the vcm device
-dev c1a $plvt 6 2 [pairs ta {{outp dx outp}}] ta
-dev c2 $plvt 5.7 2 [pairs ta [lrepeat 2 {vcm f vcm}]] ta
-dev c1b $plvt 6 2 [pairs ta {{outp dx outp}}] ta
-dev c3a $plvt 6 2 [pairs tb {{outn dx outn}}] tb
-dev c4 $plvt 5.7 2 [pairs tb [lrepeat 2 {vcm f vcm}]] tb
-dev c3b $plvt 6 2 [pairs tb {{outn dx outn}}] tb
+# cmfb pairs, one finger each as the schematic has them, the vcm devices in the middle of the row and the dx
+# stripes at its ends; no dummy on dx, whose pole sets the common-mode loop's margin
+dev c1 $plvt 24 2 {dx outp ta ta ta} ta
+dev c2 $plvt 22.8 2 {ta ta ta vcm f} ta
+dev c4 $plvt 22.8 2 {f vcm tb tb tb} tb
+dev c3 $plvt 24 2 {tb tb tb outn dx} tb
 
-# cmfb tails and mirrors, units of half width keep the 7 : 7 : 7 and 4 : 8 ratios in pairs
-set half {T6 T7 T5 T6 T7 T5 T6 T7 T5 T6}
-dev ct $plvt 0.5 2 [pairs vdd [units [concat $half T5 [mirrorswap $half $swap]] \
-    {T5 {ibc ibc ibc} T6 {ibc ta ibc} T7 {ibc tb ibc}}]] vdd
-dev cn $nlvt 0.5 3 [pairs vss [units {F E F F E F F E F F E F} {E {dx cd1 dx} F {dx f dx}}]] vsub
-dev m9 $nlvt 8 0.5 [pairs cd1 [lrepeat 2 {dx dx dx}]] vsub
-dev m11 $nlvt 8 0.5 [pairs f [list {dx vpo_c dx}]] vsub
+# cmfb tails M6 and M7, 1 um fingers, one row whose ends are their single fingers; the diode M5 in a row of its
+# own, one finger on the left beyond three pairs
+dev ct $plvt 1 2 [drains vdd {ta tb ta tb ta tb ta tb} ibc] vdd
+dev cd $plvt 1 2 [concat {ibc ibc ibc ibc} [lrange [pairs vdd [lrepeat 3 {ibc ibc ibc}]] 2 end]] vdd
+
+# cmfb mirrors: M8 and M10 interdigitated, 1 um fingers; M9 and M11 in 16 um fingers, M11 with no dummy on
+# vpo_c, whose load sets the common-mode loop's pole
+dev cn $nlvt 1 3 [pairs vss [units {F E F F E F} {E {dx cd1 dx} F {dx f dx}}]] vsub
+dev m9 $nlvt 16 0.5 [pairs cd1 {{dx dx dx}}] vsub
+dev m11 $nlvt 16 0.5 {f f f dx vpo_c} vsub
 # eleven replica fingers: the last ends on vpo_c, and the dummy beyond it is tied to vpo_c
 dev m12 $plvt 0.5 1.5 [concat [lrange [pairs vdd [lrepeat 5 {vpo_c vpo_c vpo_c}]] 0 end-2] {vpo_c vpo_c vpo_c vpo_c}] vdd
 
@@ -284,7 +301,7 @@ set rows {
     {cn 0 m9 2 m11 2}
     {tail 0 mfc 2 sqt 2 mc1 2 mc2 2 m12 2}
     {ms 0}
-    {c1a 0 c2 2 c1b 2 c3a 2 c4 2 c3b 2 ct 2}
+    {c1 0 c2 2 c4 2 c3 2 ct 2 cd 2}
     {mp1 3 rp1 6 rp2 2 mp2 6}
 }
 set pitch [um 0.7]
