@@ -72,7 +72,9 @@ layout: build/layout/integ.gds lvs-netlists
 build/layout/integ.gds: layout/integ.tcl
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	@mkdir -p build/layout
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/integ.tcl > build/layout/magic.log 2>&1 < /dev/null || { tail -n 20 build/layout/magic.log; exit 1; }
+	@! grep -A 3 '^Error parsing' build/layout/magic.log || { rm -f $@; exit 1; }
 	@test -s $@ || { tail -n 20 build/layout/magic.log; echo "magic wrote no $@"; exit 1; }
 
 # the netlist that lvs compares with the layout: spice/integ.spice without its estimated wiring, and ota and
