@@ -426,8 +426,9 @@ foreach r $rows y $rowy top $rowtop {
 
 # capacitor units in two rows, the sides alternating (A on outp and mp, B on outn and mn)
 # A units reach the buses above the top row and below the bottom row, B units the buses between the rows
+# the top plate's contact is a 1 um strip down the middle of the plate, so that little metal4 lies over it
 box values 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 cunit w 24.85 l 24.85
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 cunit w 24.85 l 24.85 ccov 4
 set cdef [instance list celldef cunit]
 writeall force $cdef
 select cell cunit
