@@ -12,7 +12,8 @@ drc off
 load integ
 box values 0 0 0 0
 
-# lengths are in magic's internal unit of 5 nm
+# lengths are in magic's internal unit of 5 nm; wires are drawn by their half-widths in that unit: metal1 26 (a
+# diode's strap 23), metal2 30, metal3 40
 proc um {v} {expr {int(round($v * 200.0))}}
 
 proc rect {layer x1 y1 x2 y2} {
@@ -47,44 +48,45 @@ proc dev {name type w l pattern body} {
     delete
 
     # each copy first lands on its own spot, as magic refuses a copy on top of another
-    set ox [expr {[array size bbox] * [um 400]}]
-    set oy [um -1000]
-    box values $ox $oy $ox $oy
+    set spot_x [expr {[array size bbox] * [um 400]}]
+    set spot_y [um -1000]
+    box values $spot_x $spot_y $spot_x $spot_y
     getcell $def child 0 0
     identify $name
     select cell $name
     lassign [box values] x1 y1 x2 y2
-    set bbox($name) [list [expr {$x1 - $ox}] [expr {$y1 - $oy}] [expr {$x2 - $ox}] [expr {$y2 - $oy}]]
+    set bbox($name) [list [expr {$x1 - $spot_x}] [expr {$y1 - $spot_y}] [expr {$x2 - $spot_x}] [expr {$y2 - $spot_y}]]
     writeall force $def
 
-    set sd {}
+    set stripes {}
     set gates {}
     set layer ""
     set f [open $def.mag]
     foreach line [split [read $f] \n] {
         if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {[regexp {^string FIXED_BBOX (\S+) (\S+)} $line -> gx gy]} continue
+        if {[regexp {^string FIXED_BBOX (\S+) (\S+)} $line -> corner_x corner_y]} continue
         if {![regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} continue
         set c [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
         switch $layer {
-            ndiffc - pdiffc {lappend sd $c}
+            ndiffc - pdiffc {lappend stripes $c}
             polycont {lappend gates $c}
-            xpolycontact {lappend sd $c}
+            xpolycontact {lappend stripes $c}
         }
     }
     close $f
-    set sd [lsort -integer -index 0 $sd]
+    set stripes [lsort -integer -index 0 $stripes]
     set gates [lsort -integer -index 0 $gates]
 
-    set pins($name) [list [list b $gx [expr {$gy + [um 0.5]}] $body]]
+    # the body pin is on the guard ring, 0.5 um above the cell's lower left corner
+    set pins($name) [list [list b $corner_x [expr {$corner_y + [um 0.5]}] $body]]
     if {[string match *res* $type]} {
-        set sd [lsort -integer -index 1 $sd]
-        lappend pins($name) [list b {*}[lindex $sd 0] [lindex $pattern 0]]
-        lappend pins($name) [list t {*}[lindex $sd 1] [lindex $pattern 1]]
+        set stripes [lsort -integer -index 1 $stripes]
+        lappend pins($name) [list b {*}[lindex $stripes 0] [lindex $pattern 0]]
+        lappend pins($name) [list t {*}[lindex $stripes 1] [lindex $pattern 1]]
         return
     }
-    if {[llength $sd] != ([llength $pattern] + 1) / 2 || [llength $gates] != [llength $pattern] / 2} {
-        error "$name: [llength $sd] stripes and [llength $gates] gates do not fit its pattern"
+    if {[llength $stripes] != ([llength $pattern] + 1) / 2 || [llength $gates] != [llength $pattern] / 2} {
+        error "$name: [llength $stripes] stripes and [llength $gates] gates do not fit its pattern"
     }
     # a diode's drain joins its two gates over the stripe, and needs no track of its own; an end dummy's gate
     # joins its outer stripe in the same way
@@ -98,28 +100,28 @@ proc dev {name type w l pattern body} {
         }
         set shorted [expr {[lindex $pattern [expr {$k - 1}]] eq $net && [lindex $pattern [expr {$k + 1}]] eq $net}]
         if {$k % 2 == 1 && $shorted && $k in [list 1 [expr {[llength $pattern] - 2}]]} {
-            lassign [lindex $sd [expr {$k == 1 ? 0 : $j + 1}]] xs ys
+            lassign [lindex $stripes [expr {$k == 1 ? 0 : $j + 1}]] xs ys
             lassign [lindex $gates $j] xg yg
             lappend diode($name) [list $xs $ys [expr {min($xs - 23, $xg)}] $yg [expr {max($xs + 23, $xg)}]]
         } elseif {$k % 2 == 1} {
             lappend pins($name) [list t {*}[lindex $gates $j] $net]
         } elseif {$shorted} {
-            lappend diode($name) [concat [lindex $sd $j] [lindex $gates [expr {$j - 1}]] [lindex $gates $j]]
+            lappend diode($name) [concat [lindex $stripes $j] [lindex $gates [expr {$j - 1}]] [lindex $gates $j]]
         } else {
-            lappend pins($name) [list b {*}[lindex $sd $j] $net]
+            lappend pins($name) [list b {*}[lindex $stripes $j] $net]
         }
         incr k
     }
 }
 
 # stripes of shared-source pairs: each unit is {gate drain gate}, an end dummy on each side is tied to the source
-proc pairs {src units} {
-    set p [list $src $src $src]
+proc pairs {source units} {
+    set p [list $source $source $source]
     foreach u $units {
         lassign $u g1 d g2
-        lappend p $g1 $d $g2 $src
+        lappend p $g1 $d $g2 $source
     }
-    lappend p $src $src
+    lappend p $source $source
 }
 
 # stripes of sinks on vss, drains listed from the outer end in; an end drain has one finger, each other two,
@@ -215,8 +217,8 @@ dev ms $plvt 0.5 1.5 [pairs vdd [units [concat $half P [mirrorswap $half $swap]]
 dev mc1 $plvt 1 1 [pairs outp [lrepeat 5 {sqd xp sqd}]] vdd
 dev mc2 $plvt 1 1 [pairs outn [lrepeat 5 {sqd xn sqd}]] vdd
 
-# cmfb pairs, one finger each as the schematic has them, the vcm devices in the middle of the row and the dx
-# stripes at its ends; no dummy on dx, whose pole sets the common-mode loop's margin
+# cmfb pairs, one finger each as the schematic has them, the vcm devices between the outp and outn ones and the dx
+# stripes at the outer ends; no dummy on dx, whose pole sets the common-mode loop's margin
 dev c1 $plvt 24 2 {dx outp ta ta ta} ta
 dev c2 $plvt 22.8 2 {ta ta ta vcm f} ta
 dev c4 $plvt 22.8 2 {f vcm tb tb tb} tb
@@ -253,6 +255,7 @@ foreach m {mp1 mp2} {
     lappend pins($m) [list b [expr {$x1 - [um 2]}] [expr {$y1 - [um 1.8]}] vdd]
 }
 
+# nets on one side of a row's cells: b the stripes and bodies, t the gates
 proc nets {names side} {
     global pins
     set n {}
@@ -262,17 +265,6 @@ proc nets {names side} {
         }
     }
     lsort -unique $n
-}
-
-# track of each net in a channel, and the count; a spare track after one net of each matched pair
-proc tracks {names side} {
-    set i 0
-    set t {}
-    foreach net [nets $names $side] {
-        dict set t $net $i
-        incr i [expr {$net in {d1 on1 xp} ? 2 : 1}]
-    }
-    list $t $i
 }
 
 # cells left to right, bottoms on y; returns the row's top
@@ -293,28 +285,61 @@ proc row {cells y} {
     return $top
 }
 
-# rows from the bottom: cells with the gap before each, in um
+# rows from the bottom: cells with the gap before each (um), then the metal2 tracks of the channel below the row and
+# of the channel above it, each from the row outwards; "-" leaves a track empty
+# a pair's nets lie on either side of a supply, bias or empty track, with empty tracks beyond, and trade places
+# from one channel to the next
 set rows {
-    {mk1 0 mrk 2 mk2 2 mfd 2}
-    {mira 0 rep 1 mirb 1 sqn 2}
-    {ina 0 inb 2 sqa 2 sqb 2}
-    {cn 0 m9 2 m11 2}
-    {tail 0 mfc 2 sqt 2 mc1 2 mc2 2 m12 2}
-    {ms 0}
-    {c1 0 c2 2 c4 2 c3 2 ct 2 cd 2}
-    {mp1 3 rp1 6 rp2 2 mp2 6}
+    {cells {mk1 0 mrk 2 mk2 2 mfd 2} below {- on1 vss on2 - outp vsub outn - vnc rn vpr} above {vnc}}
+    {cells {mira 0 rep 1 mirb 1 sqn 2} below {- on2 vss on1 - d1 vsub d2 - rn gsq} above {- d2 - d1 - sqd}}
+    {cells {ina 0 inb 2 sqa 2 sqb 2} below {- d2 vss d1 - spb cs spa - sqd} above {- spa cs spb - inp - inn}}
+    {cells {cn 0 m9 2 m11 2} below {vss vsub cd1 f vpo_c} above {dx}}
+    {cells {tail 0 mfc 2 sqt 2 mc1 2 mc2 2 m12 2} below {- xp vdd xn - spa cs spb - outn vnc outp - vpo_c} above {ib gsq sqd vpo_c}}
+    {cells {ms 0} below {- xn vdd xp} above {vpo vpr}}
+    {cells {c1 0 c2 2 c4 2 c3 2 ct 2 cd 2} below {vdd ta tb dx f ibc} above {- outp ibc outn - vcm}}
+    {cells {mp1 3 rp1 6 rp2 2 mp2 6} below {vdd vsub - mp vss mn} above {- mn vp mp}}
 }
+
+# spines: one vertical metal3 line a net, in slots of 0.9 um from the left edge of the rows, near the middle of the
+# net's pins; a pair two slots apart with empty slots between and beside; a net whose pins lie in one channel
+# has none; outn and mn run right of the rows, where the capacitor's middle buses meet them
+set slot [um 0.9]
+set spines {
+    outp 11 mp 13 rn 15 on1 17 on2 19 vsub 21 vcm 22 cs 23 d1 25 d2 27 vnc 29 f 30 vp 31 dx 32 vss 34 ib 37
+    vpr 44 vpo 48 inp 54 inn 56 spa 60 spb 62 vdd 66 xp 68 xn 70 ibc 72 gsq 104 sqd 131 vpo_c 176
+}
+set pairs {on1 on2 d1 d2 xp xn spa spb inp inn outp outn mp mn}
+
+# balancing metal, from the extraction, in um: the width of the metal2 bus that outn and mn get between the
+# capacitor rows, and the length that a net's track runs on beyond its pair's end in the lowest channel that
+# holds it
+array set bus_width {outn 0.8 mn 1.3}
+array set balance {on1 8 d2 10 xn 7 spb 16 mn 20}
+set supplies {vdd vss vsub}
+
+# every net with a pin on a side of a row has its track there, and no other
+foreach r $rows {
+    set names [dict keys [dict get $r cells]]
+    foreach side {b t} key {below above} {
+        set listed [lsort [lsearch -all -inline -not -exact [dict get $r $key] -]]
+        if {$listed ne [nets $names $side]} {
+            error "tracks $key $names: [join $listed] listed, [join [nets $names $side]] found"
+        }
+    }
+}
+
 set pitch [um 0.7]
 set y 0
 set above 0
 foreach r $rows {
-    set names [dict keys $r]
-    if {[string match mp* [lindex $names 0]]} {incr y [um 4]}
-    incr y [expr {$above + [um 2] + [lindex [tracks $names b] 1] * $pitch}]
+    set cells [dict get $r cells]
+    # the mp row leaves room for the deep n-well's ring
+    if {[string match mp* [lindex $cells 0]]} {incr y [um 4]}
+    incr y [expr {$above + [um 2] + [llength [dict get $r below]] * $pitch}]
     lappend rowy $y
-    set top [row $r $y]
+    set top [row $cells $y]
     lappend rowtop $top
-    set above [expr {[lindex [tracks $names t] 1] * $pitch}]
+    set above [expr {[llength [dict get $r above]] * $pitch}]
     set y [expr {$top + [um 1]}]
 }
 
@@ -322,11 +347,12 @@ foreach r $rows {
 proc grown {name d} {
     global bbox origin
     lassign $bbox($name) x1 y1 x2 y2
-    lassign $origin($name) ox oy
+    lassign $origin($name) left bottom
     set d [um $d]
-    list [expr {$x1 + $ox - $d}] [expr {$y1 + $oy - $d}] [expr {$x2 + $ox + $d}] [expr {$y2 + $oy + $d}]
+    list [expr {$x1 + $left - $d}] [expr {$y1 + $bottom - $d}] [expr {$x2 + $left + $d}] [expr {$y2 + $bottom + $d}]
 }
-# an n-well ring over the deep n-well's edge, tapped on its left side
+# an n-well ring over the deep n-well's edge, tapped on its left side (n+ 0.82 um wide, contacts and li 0.34, metal1
+# 0.52, their ends 0.1 to 0.15 um inside)
 proc isolate {name} {
     rect nwell {*}[grown $name 3]
     box values {*}[grown $name 1]
@@ -343,54 +369,45 @@ rect dnwell {*}[grown mp2 2.5]
 isolate mp1
 isolate mp2
 
-# spines: one vertical metal3 line a net, over the rows near the middle of its pins, so that tracks stay short
-# the capacitor's middle buses meet theirs right of the rows
 set xmax 0
 foreach r $rows {
-    foreach name [dict keys $r] {
-        lassign [grown $name 0] x1 y1 x2
-        set xmax [expr {max($xmax, $x2)}]
-        lassign $origin($name) ox
-        foreach p $pins($name) {lappend pinx([lindex $p 3]) [expr {[lindex $p 1] + $ox}]}
+    foreach name [dict keys [dict get $r cells]] {
+        set xmax [expr {max($xmax, [lindex [grown $name 0] 2])}]
     }
 }
-set slot [um 0.9]
+foreach {net k} $spines {set spinex($net) [expr {$k * $slot}]}
 set spinex(mn) [expr {$xmax + [um 4]}]
 set spinex(outn) [expr {$spinex(mn) + $slot}]
-set order {}
-foreach n [array names pinx] {
-    if {$n in {mn outn}} continue
-    set xs [lsort -integer $pinx($n)]
-    lappend order [list $n [lindex $xs [expr {[llength $xs] / 2}]]]
-}
-foreach nx [lsort -integer -index 1 $order] {
-    lassign $nx n x
-    set k [expr {round(double($x) / $slot)}]
-    set d 0
-    while {[info exists taken([expr {$k + $d}])]} {set d [expr {$d > 0 ? -$d : 1 - $d}]}
-    set taken([expr {$k + $d}]) $n
-    set spinex($n) [expr {($k + $d) * $slot}]
-}
-set order [concat [lmap nx $order {lindex $nx 0}] mn outn]
 
-# channels: a metal2 track a net above and below each row, metal1 from each pin, via2 onto the spine
-proc channel {names side edge} {
-    global pins origin spinex span pitch
-    lassign [tracks $names $side] index
-    set nets [dict keys $index]
+# the partner of each net of a pair
+foreach {a b} $pairs {
+    set partner($a) $b
+    set partner($b) $a
+}
+
+# a channel: metal1 from each pin to its net's track, the track from its first pin or spine to its last, via2 onto
+# the spine; both nets of a pair run the length of either, and a supply the channel's length
+proc channel {names side edge order} {
+    global pins origin spinex span pitch partner supplies balance balanced
     set dir [expr {$side eq "b" ? -1 : 1}]
-    foreach net $nets {
-        set ty($net) [expr {$edge + $dir * ([um 1] + [dict get $index $net] * $pitch)}]
-        set xlo($net) $spinex($net)
-        set xhi($net) $spinex($net)
+    set nets {}
+    set i 0
+    foreach net $order {
+        if {$net ne "-"} {
+            lappend nets $net
+            set ty($net) [expr {$edge + $dir * ([um 1] + $i * $pitch)}]
+            set xlo($net) [expr {[info exists spinex($net)] ? $spinex($net) : 1 << 30}]
+            set xhi($net) [expr {[info exists spinex($net)] ? $spinex($net) : -1 << 30}]
+        }
+        incr i
     }
     foreach name $names {
-        lassign $origin($name) ox oy
+        lassign $origin($name) left bottom
         foreach p $pins($name) {
             lassign $p s x y net
             if {$s ne $side} continue
-            set x [expr {$x + $ox}]
-            set y [expr {$y + $oy}]
+            set x [expr {$x + $left}]
+            set y [expr {$y + $bottom}]
             set t $ty($net)
             rect m1 [expr {$x - 26}] [expr {min($y, $t)}] [expr {$x + 26}] [expr {max($y, $t)}]
             via 1 $x $t
@@ -398,9 +415,26 @@ proc channel {names side edge} {
             set xhi($net) [expr {max($xhi($net), $x)}]
         }
     }
+    set first [tcl::mathfunc::min {*}[lmap net $nets {set xlo($net)}]]
+    set last [tcl::mathfunc::max {*}[lmap net $nets {set xhi($net)}]]
     foreach net $nets {
+        set lo $xlo($net)
+        set hi $xhi($net)
+        if {[info exists partner($net)] && $partner($net) in $nets} {
+            set lo [expr {min($lo, $xlo($partner($net)))}]
+            set hi [expr {max($hi, $xhi($partner($net)))}]
+        }
+        if {$net in $supplies} {
+            set lo $first
+            set hi $last
+        }
+        if {[info exists balance($net)] && ![info exists balanced($net)]} {
+            set hi [expr {$hi + [um $balance($net)]}]
+            set balanced($net) 1
+        }
         set t $ty($net)
-        rect m2 [expr {$xlo($net) - 40}] [expr {$t - 30}] [expr {$xhi($net) + 40}] [expr {$t + 30}]
+        rect m2 [expr {$lo - 40}] [expr {$t - 30}] [expr {$hi + 40}] [expr {$t + 30}]
+        if {![info exists spinex($net)]} continue
         via 2 $spinex($net) $t
         if {[info exists span($net)]} {
             lassign $span($net) lo hi
@@ -411,83 +445,105 @@ proc channel {names side edge} {
     }
 }
 foreach name [array names diode] {
-    lassign $origin($name) ox oy
+    lassign $origin($name) left bottom
     foreach d $diode($name) {
         lassign $d xs ys xl yg xr
-        rect m1 [expr {$xl + $ox}] [expr {$yg + $oy - 23}] [expr {$xr + $ox}] [expr {$yg + $oy + 23}]
-        rect m1 [expr {$xs + $ox - 23}] [expr {$ys + $oy}] [expr {$xs + $ox + 23}] [expr {$yg + $oy}]
+        rect m1 [expr {$xl + $left}] [expr {$yg + $bottom - 23}] [expr {$xr + $left}] [expr {$yg + $bottom + 23}]
+        rect m1 [expr {$xs + $left - 23}] [expr {$ys + $bottom}] [expr {$xs + $left + 23}] [expr {$yg + $bottom}]
     }
 }
 
 foreach r $rows y $rowy top $rowtop {
-    channel [dict keys $r] b $y
-    channel [dict keys $r] t $top
+    set names [dict keys [dict get $r cells]]
+    channel $names b $y [dict get $r below]
+    channel $names t $top [dict get $r above]
+}
+
+# the spines of a pair span the same height, except outp and mp, which end at the capacitor's bottom buses, and
+# outn and mn, which end at its middle ones
+foreach {a b} {on1 on2 d1 d2 xp xn spa spb inp inn} {
+    lassign $span($a) alo ahi
+    lassign $span($b) blo bhi
+    set span($a) [list [expr {min($alo, $blo)}] [expr {max($ahi, $bhi)}]]
+    set span($b) $span($a)
 }
 
 # capacitor units in two rows, the sides alternating (A on outp and mp, B on outn and mn)
-# A units reach the buses above the top row and below the bottom row, B units the buses between the rows
+# A units reach the buses above the upper row and below the lower row, B units the buses between the rows
 # the top plate's contact is a 1 um strip down the middle of the plate, so that little metal4 lies over it
 box values 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 cunit w 24.85 l 24.85 ccov 4
-set cdef [instance list celldef cunit]
-writeall force $cdef
+set unit [instance list celldef cunit]
+writeall force $unit
 select cell cunit
 delete
-set cpx [um 28.5]
-set cpy [um 33.25]
-set ax0 [expr {$xmax + [um 2] - 7 * $cpx - [um 13.355]}]
-set cy2 [expr {[lindex $rowtop end] + [llength [nets [dict keys [lindex $rows end]] t]] * $pitch + [um 21]}]
-set cy1 [expr {$cy2 + $cpy}]
-set ymid [expr {$cy2 + $cpy / 2}]
-set ytop [expr {$cy1 + [um 12.625]}]
-set ybot [expr {$cy2 - [um 12.625]}]
 
-# bus y ranges, and where each side's stubs end in them
-set bus(outp) [list [list [expr {$ytop + [um 3.5]}] [expr {$ytop + [um 4.5]}]] [list [expr {$ybot - [um 4.5]}] [expr {$ybot - [um 3.5]}]]]
-set bus(mp) [list [list [expr {$ytop + [um 1.5]}] [expr {$ytop + [um 2.5]}]] [list [expr {$ybot - [um 2.5]}] [expr {$ybot - [um 1.5]}]]]
-set bus(outn) [list [list [expr {$ymid + [um 1]}] [expr {$ymid + [um 2]}]]]
-set bus(mn) [list [list [expr {$ymid - [um 2]}] [expr {$ymid - [um 1]}]]]
+# a unit's metal3 spans 26.71 um, 13.355 each side of its origin, and its plate ends 12.625 um above and below it
+set column_pitch [um 28.5]
+set row_pitch [um 33.25]
+set first_column [expr {$xmax + [um 2] - 7 * $column_pitch - [um 13.355]}]
+set lower_row [expr {[lindex $rowtop end] + [llength [dict get [lindex $rows end] above]] * $pitch + [um 21]}]
+set upper_row [expr {$lower_row + $row_pitch}]
+set middle [expr {$lower_row + $row_pitch / 2}]
+set top_edge [expr {$upper_row + [um 12.625]}]
+set bottom_edge [expr {$lower_row - [um 12.625]}]
+
+# bus y ranges: outp and mp above and below the array, outn and mn between the rows
+set bus(outp) [list [list [expr {$top_edge + [um 3.5]}] [expr {$top_edge + [um 4.5]}]] [list [expr {$bottom_edge - [um 4.5]}] [expr {$bottom_edge - [um 3.5]}]]]
+set bus(mp) [list [list [expr {$top_edge + [um 1.5]}] [expr {$top_edge + [um 2.5]}]] [list [expr {$bottom_edge - [um 2.5]}] [expr {$bottom_edge - [um 1.5]}]]]
+set bus(outn) [list [list [expr {$middle + [um 1]}] [expr {$middle + [um 2]}]]]
+set bus(mn) [list [list [expr {$middle - [um 2]}] [expr {$middle - [um 1]}]]]
+
+# outn and mn get a metal2 bus each between the rows, which no unit reaches, for the outer pair's second bus and
+# join; the rows' metal lies 3.7 um each side of the middle
+set extra(outn) [list [expr {$middle + [um 2.4]}] [expr {$middle + [um 2.4] + [um $bus_width(outn)]}]]
+set extra(mn) [list [expr {$middle - [um 2.4] - [um $bus_width(mn)]}] [expr {$middle - [um 2.4]}]]
 
 proc stub {layer x1 x2 y1 y2} {rect $layer $x1 [expr {min($y1, $y2)}] $x2 [expr {max($y1, $y2)}]}
 
+# from each unit a metal3 stub off the bottom plate's edge (5 to 7 um right of the origin) and a metal4 stub off
+# the top plate's contact strip (centred 0.73 um left of it), each to the near or far edge of its bus
 for {set c 0} {$c < 8} {incr c} {
-    set cx [expr {$ax0 + $c * $cpx}]
-    foreach cy [list $cy1 $cy2] a [list [expr {$c % 2 == 0}] [expr {$c % 2 == 1}]] {
-        box values $cx $cy $cx $cy
-        getcell $cdef child 0 0
-        set up [expr {$cy == $cy1 ? $a : !$a}]
+    set x [expr {$first_column + $c * $column_pitch}]
+    foreach y [list $upper_row $lower_row] a [list [expr {$c % 2 == 0}] [expr {$c % 2 == 1}]] {
+        box values $x $y $x $y
+        getcell $unit child 0 0
+        set up [expr {$y == $upper_row ? $a : !$a}]
         set dir [expr {$up ? 1 : -1}]
         if {$a} {
-            set far [expr {$cy == $cy1 ? 1 : 0}]
-            set e3 [lindex $bus(mp) [expr {1 - $far}] $far]
-            set e4 [lindex $bus(outp) [expr {1 - $far}] $far]
+            set far [expr {$y == $upper_row ? 1 : 0}]
+            set plate_end [lindex $bus(mp) [expr {1 - $far}] $far]
+            set top_end [lindex $bus(outp) [expr {1 - $far}] $far]
         } else {
-            set e3 [lindex $bus(mn) 0 [expr {$up}]]
-            set e4 [lindex $bus(outn) 0 [expr {$up}]]
+            set plate_end [lindex $bus(mn) 0 [expr {$up}]]
+            set top_end [lindex $bus(outn) 0 [expr {$up}]]
         }
-        stub m3 [expr {$cx + [um 5]}] [expr {$cx + [um 7]}] [expr {$cy + $dir * [um 12.3]}] $e3
-        stub m4 [expr {$cx - [um 1.73]}] [expr {$cx + [um 0.27]}] [expr {$cy + $dir * [um 12]}] $e4
+        stub m3 [expr {$x + [um 5]}] [expr {$x + [um 7]}] [expr {$y + $dir * [um 12.3]}] $plate_end
+        stub m4 [expr {$x - [um 1.73]}] [expr {$x + [um 0.27]}] [expr {$y + $dir * [um 12]}] $top_end
     }
 }
 
 # buses: the outer pairs joined left of the array, the middle ones out to their spines on the right
-set axl [expr {$ax0 - [um 13.355]}]
-set axr [expr {$ax0 + 7 * $cpx + [um 13.355]}]
-foreach {net layer xl xr} [list outp m4 [expr {$axl - [um 6]}] $axr mp m3 [expr {$axl - [um 4]}] $axr] {
-    foreach b $bus($net) {rect $layer $xl [lindex $b 0] $xr [lindex $b 1]}
-    rect $layer $xl [lindex $bus($net) 1 0] [expr {$xl + [um 1]}] [lindex $bus($net) 0 1]
+set array_left [expr {$first_column - [um 13.355]}]
+set array_right [expr {$first_column + 7 * $column_pitch + [um 13.355]}]
+foreach {net layer left} [list outp m4 [expr {$array_left - [um 6]}] mp m3 [expr {$array_left - [um 4]}]] {
+    foreach b $bus($net) {rect $layer $left [lindex $b 0] $array_right [lindex $b 1]}
+    rect $layer $left [lindex $bus($net) 1 0] [expr {$left + [um 1]}] [lindex $bus($net) 0 1]
 }
 foreach {net layer} {outn m4 mn m3} {
-    rect $layer $axl [lindex $bus($net) 0 0] [expr {$spinex($net) + 40}] [lindex $bus($net) 0 1]
+    rect $layer $array_left [lindex $bus($net) 0 0] [expr {$spinex($net) + 40}] [lindex $bus($net) 0 1]
+    rect m2 $array_left [lindex $extra($net) 0] [expr {$spinex($net) + 40}] [lindex $extra($net) 1]
+    via 2 $spinex($net) [expr {([lindex $extra($net) 0] + [lindex $extra($net) 1]) / 2}]
 }
 set span(outp) [list [lindex $span(outp) 0] [expr {([lindex $bus(outp) 1 0] + [lindex $bus(outp) 1 1]) / 2}]]
 via 3 $spinex(outp) [lindex $span(outp) 1]
 set span(mp) [list [lindex $span(mp) 0] [expr {([lindex $bus(mp) 1 0] + [lindex $bus(mp) 1 1]) / 2}]]
 set span(mn) [list [lindex $span(mn) 0] [expr {([lindex $bus(mn) 0 0] + [lindex $bus(mn) 0 1]) / 2}]]
-set span(outn) [list [lindex $span(outn) 0] [expr {([lindex $bus(outn) 0 0] + [lindex $bus(outn) 0 1]) / 2}]]
-via 3 $spinex(outn) [lindex $span(outn) 1]
+set span(outn) [list [lindex $span(outn) 0] [expr {([lindex $extra(outn) 0] + [lindex $extra(outn) 1]) / 2}]]
+via 3 $spinex(outn) [expr {([lindex $bus(outn) 0 0] + [lindex $bus(outn) 0 1]) / 2}]
 
-foreach n $order {
+# spines, 0.4 um wide
+foreach n [array names span] {
     lassign $span($n) lo hi
     set hi [expr {max($hi, $lo + [um 1])}]
     rect m3 [expr {$spinex($n) - 40}] [expr {$lo - 40}] [expr {$spinex($n) + 40}] [expr {$hi + 40}]
