@@ -72,7 +72,9 @@ layout: build/layout/integ.gds lvs-netlists
 build/layout/integ.gds: layout/integ.tcl
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	@mkdir -p build/layout
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/integ.tcl > build/layout/magic.log 2>&1 < /dev/null || { tail -n 20 build/layout/magic.log; exit 1; }
+	@! grep -A 3 '^Error parsing' build/layout/magic.log || { rm -f $@; exit 1; }
 	@test -s $@ || { tail -n 20 build/layout/magic.log; echo "magic wrote no $@"; exit 1; }
 
 # the netlist that lvs compares with the layout: spice/integ.spice without its estimated wiring, and ota and
@@ -84,8 +86,11 @@ build/lvs/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set lvs_ignore 1' -o build/xschem_lvs $<
 	@grep -q '^\*\*\.subckt $* ' build/xschem_lvs/$*.spice || { echo "netlist of $* is missing or has no subcircuit"; exit 1; }
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem_lvs/$*.spice > $@
-build/lvs/integ.spice: spice/integ.spice build/lvs/ota.spice build/lvs/cmfb.spice
-	{ cat build/lvs/ota.spice build/lvs/cmfb.spice; sed -e '/^cw_/d' -e '/^\* estimated wiring/d' spice/integ.spice; } > $@
+# the layout's dummies that are not shorted (layout/dummies.spice) go into the ota before its .ends
+build/lvs/integ.spice: spice/integ.spice build/lvs/ota.spice build/lvs/cmfb.spice layout/dummies.spice
+	@test "$$(tail -n 1 build/lvs/ota.spice)" = ".ends" || { echo "build/lvs/ota.spice does not end in .ends"; exit 1; }
+	{ sed '$$d' build/lvs/ota.spice; cat layout/dummies.spice; echo .ends; cat build/lvs/cmfb.spice; \
+	  sed -e '/^cw_/d' -e '/^\* estimated wiring/d' spice/integ.spice; } > $@
 
 # the layout picture committed in doc/, from the gds
 layout-png: build/layout/integ.gds
