@@ -90,19 +90,19 @@ C {lab_pin.sym} 2220 30 0 1 {name=l46 sig_type=std_logic lab=vpo}
 C {lab_pin.sym} 2180 0 0 0 {name=l47 sig_type=std_logic lab=vpo}
 C {lab_pin.sym} 2220 0 0 1 {name=l48 sig_type=std_logic lab=vdd}
 T {M12: replica of the OTA output source: 11 of its units (pfet_01v8_lvt W0.5 L1.5, diode). At balance it carries c x tail = 3.3 uA, and 11 units at 3.3 uA = 20 units at 6.0 uA, the ota output current.} 2290 -20 0 0 0.2 0.2 {}
-C {capa.sym} 0 900 0 0 {name=CW1 m=1 value=82f footprint=1206 device="wire estimate" lvs_ignore=open}
+C {capa.sym} 0 900 0 0 {name=CW1 m=1 value=63f footprint=1206 device="wire estimate" lvs_ignore=open}
 C {lab_pin.sym} 0 870 0 1 {name=l49 sig_type=std_logic lab=dx}
 C {lab_pin.sym} 0 930 0 1 {name=l50 sig_type=std_logic lab=vss}
-C {capa.sym} 100 900 0 0 {name=CW2 m=1 value=76f footprint=1206 device="wire estimate" lvs_ignore=open}
+C {capa.sym} 100 900 0 0 {name=CW2 m=1 value=66f footprint=1206 device="wire estimate" lvs_ignore=open}
 C {lab_pin.sym} 100 870 0 1 {name=l51 sig_type=std_logic lab=ta}
 C {lab_pin.sym} 100 930 0 1 {name=l52 sig_type=std_logic lab=vss}
-C {capa.sym} 200 900 0 0 {name=CW3 m=1 value=76f footprint=1206 device="wire estimate" lvs_ignore=open}
+C {capa.sym} 200 900 0 0 {name=CW3 m=1 value=63f footprint=1206 device="wire estimate" lvs_ignore=open}
 C {lab_pin.sym} 200 870 0 1 {name=l53 sig_type=std_logic lab=tb}
 C {lab_pin.sym} 200 930 0 1 {name=l54 sig_type=std_logic lab=vss}
-C {capa.sym} 300 900 0 0 {name=CW4 m=1 value=44f footprint=1206 device="wire estimate" lvs_ignore=open}
+C {capa.sym} 300 900 0 0 {name=CW4 m=1 value=37f footprint=1206 device="wire estimate" lvs_ignore=open}
 C {lab_pin.sym} 300 870 0 1 {name=l55 sig_type=std_logic lab=f}
 C {lab_pin.sym} 300 930 0 1 {name=l56 sig_type=std_logic lab=vss}
-C {capa.sym} 400 900 0 0 {name=CW5 m=1 value=21f footprint=1206 device="wire estimate" lvs_ignore=open}
+C {capa.sym} 400 900 0 0 {name=CW5 m=1 value=19f footprint=1206 device="wire estimate" lvs_ignore=open}
 C {lab_pin.sym} 400 870 0 1 {name=l57 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 400 930 0 1 {name=l58 sig_type=std_logic lab=vss}
 T {CW1..CW5: wiring of each net as extracted from the drawn integrator; dropped from the LVS netlist (lvs_ignore)} -100 960 0 0 0.2 0.2 {}

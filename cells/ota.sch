@@ -14,13 +14,13 @@ C {opin.sym} 400 -60 0 0 {name=p6 lab=outn}
 C {ipin.sym} 500 -60 0 0 {name=p7 lab=ib}
 C {ipin.sym} 600 -60 0 0 {name=p8 lab=vpo}
 C {opin.sym} 700 -60 0 0 {name=p9 lab=vpr}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=M1 L=2 W=18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=M1 L=2 W=18 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l100 sig_type=std_logic lab=cs}
 C {lab_pin.sym} 20 230 0 1 {name=l101 sig_type=std_logic lab=d1}
 C {lab_pin.sym} -20 200 0 0 {name=l102 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 200 0 1 {name=l103 sig_type=std_logic lab=cs}
-T {M1: input pair: W/L 9 gives g_m = G = 62.8 uS at 6.7 uA; 36 um^2 for offset; well on cs} -20 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 200 0 0 {name=M2 L=2 W=18 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {M1: input pair, two 9 um fingers common-centroid with M2: W/L 9 gives g_m = G = 62.8 uS at 6.7 uA; 36 um^2 for offset; well on cs} -20 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 200 0 0 {name=M2 L=2 W=18 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 170 0 1 {name=l104 sig_type=std_logic lab=cs}
 C {lab_pin.sym} 320 230 0 1 {name=l105 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 280 200 0 0 {name=l106 sig_type=std_logic lab=inn}
@@ -228,25 +228,25 @@ C {lab_pin.sym} 920 1670 0 1 {name=l326 sig_type=std_logic lab=vnc}
 C {lab_pin.sym} 880 1640 0 0 {name=l327 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 920 1640 0 1 {name=l328 sig_type=std_logic lab=vdd}
 T {MFC: vnc bias: an MB0 unit at twice the length, about I0/32} 880 1685 0 0 0.2 0.2 {}
-C {capa.sym} 0 2040 0 0 {name=CW1 m=1 value=15f footprint=1206 device="wire estimate" lvs_ignore=open}
+C {capa.sym} 0 2040 0 0 {name=CW1 m=1 value=30f footprint=1206 device="wire estimate" lvs_ignore=open}
 C {lab_pin.sym} 0 2010 0 1 {name=l329 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 0 2070 0 1 {name=l330 sig_type=std_logic lab=vss}
-C {capa.sym} 100 2040 0 0 {name=CW2 m=1 value=15f footprint=1206 device="wire estimate" lvs_ignore=open}
+C {capa.sym} 100 2040 0 0 {name=CW2 m=1 value=30f footprint=1206 device="wire estimate" lvs_ignore=open}
 C {lab_pin.sym} 100 2010 0 1 {name=l331 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 100 2070 0 1 {name=l332 sig_type=std_logic lab=vss}
-C {capa.sym} 200 2040 0 0 {name=CW3 m=1 value=10f footprint=1206 device="wire estimate" lvs_ignore=open}
+C {capa.sym} 200 2040 0 0 {name=CW3 m=1 value=65f footprint=1206 device="wire estimate" lvs_ignore=open}
 C {lab_pin.sym} 200 2010 0 1 {name=l333 sig_type=std_logic lab=vnc}
 C {lab_pin.sym} 200 2070 0 1 {name=l334 sig_type=std_logic lab=vss}
-C {capa.sym} 300 2040 0 0 {name=CW4 m=1 value=10f footprint=1206 device="wire estimate" lvs_ignore=open}
+C {capa.sym} 300 2040 0 0 {name=CW4 m=1 value=81f footprint=1206 device="wire estimate" lvs_ignore=open}
 C {lab_pin.sym} 300 2010 0 1 {name=l335 sig_type=std_logic lab=cs}
 C {lab_pin.sym} 300 2070 0 1 {name=l336 sig_type=std_logic lab=vss}
-C {capa.sym} 400 2040 0 0 {name=CW5 m=1 value=5f footprint=1206 device="wire estimate" lvs_ignore=open}
+C {capa.sym} 400 2040 0 0 {name=CW5 m=1 value=27f footprint=1206 device="wire estimate" lvs_ignore=open}
 C {lab_pin.sym} 400 2010 0 1 {name=l337 sig_type=std_logic lab=gsq}
 C {lab_pin.sym} 400 2070 0 1 {name=l338 sig_type=std_logic lab=vss}
-C {capa.sym} 500 2040 0 0 {name=CW6 m=1 value=10f footprint=1206 device="wire estimate" lvs_ignore=open}
+C {capa.sym} 500 2040 0 0 {name=CW6 m=1 value=42f footprint=1206 device="wire estimate" lvs_ignore=open}
 C {lab_pin.sym} 500 2010 0 1 {name=l339 sig_type=std_logic lab=sqd}
 C {lab_pin.sym} 500 2070 0 1 {name=l340 sig_type=std_logic lab=vss}
-C {capa.sym} 600 2040 0 0 {name=CW7 m=1 value=10f footprint=1206 device="wire estimate" lvs_ignore=open}
+C {capa.sym} 600 2040 0 0 {name=CW7 m=1 value=21f footprint=1206 device="wire estimate" lvs_ignore=open}
 C {lab_pin.sym} 600 2010 0 1 {name=l341 sig_type=std_logic lab=vpr}
 C {lab_pin.sym} 600 2070 0 1 {name=l342 sig_type=std_logic lab=vss}
 C {capa.sym} 700 2040 0 0 {name=CW8 m=1 value=5f footprint=1206 device="wire estimate" lvs_ignore=open}
@@ -255,4 +255,43 @@ C {lab_pin.sym} 700 2070 0 1 {name=l344 sig_type=std_logic lab=vss}
 C {capa.sym} 800 2040 0 0 {name=CW9 m=1 value=5f footprint=1206 device="wire estimate" lvs_ignore=open}
 C {lab_pin.sym} 800 2010 0 1 {name=l345 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 800 2070 0 1 {name=l346 sig_type=std_logic lab=vss}
-T {CW1..CW9: estimated wiring, about 0.2 fF per um; dropped from the LVS netlist (lvs_ignore)} -100 2100 0 0 0.2 0.2 {}
+T {CW1..CW15: wiring of each net as extracted from the drawn integrator (its wiring capacitance, junctions and gates excluded); dropped from the LVS netlist (lvs_ignore)} -100 2100 0 0 0.2 0.2 {}
+C {capa.sym} 900 2040 0 0 {name=CW10 m=1 value=25f footprint=1206 device="wire estimate" lvs_ignore=open}
+C {lab_pin.sym} 900 2010 0 1 {name=l347 sig_type=std_logic lab=on1}
+C {lab_pin.sym} 900 2070 0 1 {name=l348 sig_type=std_logic lab=vss}
+C {capa.sym} 1000 2040 0 0 {name=CW11 m=1 value=25f footprint=1206 device="wire estimate" lvs_ignore=open}
+C {lab_pin.sym} 1000 2010 0 1 {name=l349 sig_type=std_logic lab=on2}
+C {lab_pin.sym} 1000 2070 0 1 {name=l350 sig_type=std_logic lab=vss}
+C {capa.sym} 1100 2040 0 0 {name=CW12 m=1 value=33f footprint=1206 device="wire estimate" lvs_ignore=open}
+C {lab_pin.sym} 1100 2010 0 1 {name=l351 sig_type=std_logic lab=xp}
+C {lab_pin.sym} 1100 2070 0 1 {name=l352 sig_type=std_logic lab=vss}
+C {capa.sym} 1200 2040 0 0 {name=CW13 m=1 value=33f footprint=1206 device="wire estimate" lvs_ignore=open}
+C {lab_pin.sym} 1200 2010 0 1 {name=l353 sig_type=std_logic lab=xn}
+C {lab_pin.sym} 1200 2070 0 1 {name=l354 sig_type=std_logic lab=vss}
+C {capa.sym} 1300 2040 0 0 {name=CW14 m=1 value=54f footprint=1206 device="wire estimate" lvs_ignore=open}
+C {lab_pin.sym} 1300 2010 0 1 {name=l355 sig_type=std_logic lab=spa}
+C {lab_pin.sym} 1300 2070 0 1 {name=l356 sig_type=std_logic lab=vss}
+C {capa.sym} 1400 2040 0 0 {name=CW15 m=1 value=54f footprint=1206 device="wire estimate" lvs_ignore=open}
+C {lab_pin.sym} 1400 2010 0 1 {name=l357 sig_type=std_logic lab=spb}
+C {lab_pin.sym} 1400 2070 0 1 {name=l358 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2300 0 0 {name=MD1 L=2 W=9 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 2270 0 1 {name=l359 sig_type=std_logic lab=cs}
+C {lab_pin.sym} 20 2330 0 1 {name=l360 sig_type=std_logic lab=d1}
+C {lab_pin.sym} -20 2300 0 0 {name=l361 sig_type=std_logic lab=cs}
+C {lab_pin.sym} 20 2300 0 1 {name=l362 sig_type=std_logic lab=cs}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 2300 0 0 {name=MD2 L=2 W=9 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 2270 0 1 {name=l363 sig_type=std_logic lab=cs}
+C {lab_pin.sym} 320 2330 0 1 {name=l364 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 280 2300 0 0 {name=l365 sig_type=std_logic lab=cs}
+C {lab_pin.sym} 320 2300 0 1 {name=l366 sig_type=std_logic lab=cs}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 2300 0 0 {name=MD3 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 2270 0 1 {name=l367 sig_type=std_logic lab=spa}
+C {lab_pin.sym} 620 2330 0 1 {name=l368 sig_type=std_logic lab=sqd}
+C {lab_pin.sym} 580 2300 0 0 {name=l369 sig_type=std_logic lab=spa}
+C {lab_pin.sym} 620 2300 0 1 {name=l370 sig_type=std_logic lab=spa}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 2300 0 0 {name=MD4 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 920 2270 0 1 {name=l371 sig_type=std_logic lab=spb}
+C {lab_pin.sym} 920 2330 0 1 {name=l372 sig_type=std_logic lab=sqd}
+C {lab_pin.sym} 880 2300 0 0 {name=l373 sig_type=std_logic lab=spb}
+C {lab_pin.sym} 920 2300 0 1 {name=l374 sig_type=std_logic lab=spb}
+T {MD1..MD4: end dummies of the input pair (beside d1 and d2) and of the squarer pairs (beside sqd), off with gate and source on the pair's source; drawn so that no active device owns an edge finger} -100 2360 0 0 0.2 0.2 {}

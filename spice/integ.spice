@@ -34,14 +34,13 @@ xrp1 mp vss vsub sky130_fd_pr__res_high_po_0p35 L=4.2 mult=1 m=1
 xrp2 mn vss vsub sky130_fd_pr__res_high_po_0p35 L=4.2 mult=1 m=1
 
 * estimated wiring, each net's total in the drawn integrator's extraction less the leaves' own
-* outp and outn leave out their overlap with mp above the MIM top plate, which the extraction counts on top of the MIM model
-cw_outp outp vss 108f
-cw_outn outn vss 101f
-cw_mp mp vss 159f
-cw_mn mn vss 164f
+cw_outp outp vss 205f
+cw_outn outn vss 205f
+cw_mp mp vss 265f
+cw_mn mn vss 264f
 cw_vpo vpo vss 38f
-cw_vpo_c vpo_c vss 26f
-cw_ib ib vss 53f
-cw_ibc ibc vss 63f
-cw_vcm vcm vss 22f
+cw_vpo_c vpo_c vss 33f
+cw_ib ib vss 52f
+cw_ibc ibc vss 65f
+cw_vcm vcm vss 12f
 .ends integ
