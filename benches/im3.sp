@@ -33,38 +33,25 @@ let m_b = 0.075 / m_gb
 set s_a = "$&m_a"
 set s_b = "$&m_b"
 
-* first pass from a supply ramp
-alterparam va = $s_a
-alterparam vb = $s_b
+* rescale both tones from a supply ramp
+* compression lowers the envelope, so the tones are scaled until it lies within 1 % above 300 mVpp; the
+* ring-up (Q/(pi f0) = 3.2 us) from the tones' start at 12 us has settled by 35 us
 alterparam ramp = 1
-reset
-.include lib/optran.inc
-save v(bpp) v(bpn)
-tran 5n 60u 0 10n
-
-* rescale both tones
-* compression lowers the envelope, so both tones are scaled once by the first pass's swing over one
-* beat (25 us); the ring-up (Q/(pi f0) = 3.2 us) from the tones' start at 12 us has settled by 35 us
-let vbp = v(bpp) - v(bpn)
-meas tran m_pp1 pp vbp from=35u to=60u
-let m_a2 = $s_a * 0.30 / m_pp1
-let m_b2 = $s_b * 0.30 / m_pp1
-set s_a = "$&m_a2"
-set s_b = "$&m_b2"
-let m_mvpp = 2 * (m_a2 + m_b2) * 1e3
+set s_passes = 5
+.include lib/envelope.inc
+let m_mvpp = 2 * ($s_a + $s_b) * 1e3
 echo "vin_mvpp = $&m_mvpp"
+echo "env_mvpp = $s_env"
+echo "env_passes = $s_pass"
 
-* second pass
-alterparam va = $s_a
-alterparam vb = $s_b
-reset
-.include lib/optran.inc
-save v(bpp) v(bpn)
-tran 5n 100u 0 10n
-linearize
-let vbp = v(bpp) - v(bpn)
-set wr_singlescale
-set wr_vecnames
-wrdata two.dat vbp
+* the pass that landed is the record; without one the deck writes none and the post fails
+if $s_landed = 1
+  let vbp = v(bpp) - v(bpn)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata two.dat vbp
+else
+  echo "no envelope within 300.5..303 mVpp in $s_passes passes"
+end
 .endc
 .end

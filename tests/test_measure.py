@@ -369,3 +369,28 @@ def test_vc_window_prints_outside_when_no_vc_reaches(tmp_path):
     assert got["err_slow"] == pytest.approx(30, abs=0.1)
     assert got["vc_fast"] == 0.3
     assert got["err_fast"] == pytest.approx(20, abs=0.1)
+
+
+def test_envelope_lands_from_either_side_and_under_compression(tmp_path):
+    got = ngspice("tones_envelope.sp", tmp_path)
+    for case in (1, 2):
+        # the first pass reads 0.62 or 1.48 times the target: one rescale lands on the linear circuit
+        assert got[f"landed_{case}"] == 1
+        assert 300.5 <= got[f"env_{case}"] <= 303
+        assert got[f"va_{case}"] == pytest.approx(0.3015 / 4 / 0.9270, rel=2e-3)
+        assert got[f"passes_{case}"] == 2
+    assert got["landed_sat"] == 1
+    assert 300.5 <= got["env_sat"] <= 303
+    # the tanh takes more tone than the linear circuit for the same envelope
+    assert got["va_sat"] > 1.1 * got["va_1"]
+    # out of passes: the snippet says it did not land, so the deck writes no record
+    assert got["landed_short"] == 0
+    assert got["passes_short"] == 1
+    assert got["env_short"] < 300
+
+
+def test_envelope_without_a_pass_count_fails(tmp_path):
+    text = (CASES / "tones_envelope.sp").read_text().replace("set s_passes = 4\n", "")
+    (tmp_path / "no_count.sp").write_text(text.replace("../../benches/lib/", str(ROOT / "benches" / "lib") + "/"))
+    done = subprocess.run(["ngspice", "-b", "no_count.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert "s_passes: no such variable" in done.stdout + done.stderr

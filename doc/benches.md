@@ -5,8 +5,9 @@ Every bench is a plain ngspice deck in benches/. The whole-circuit benches insta
 runs them at the corners of signoff/biquad.limits.toml with the extracted integrator. The control snippets
 in benches/lib/ are shared: the operating point by pseudo-transient (optran.inc), the searches of V_C for
 f0 = 1 MHz and of V_P for a target Q (search_f0.inc, search_q.inc), the f0 and Q of a bandpass response
-(ac_f0q.inc), and the loop gain and phase margin of a broken loop (loopgain.inc, pm.inc). Each snippet
-has a test on an ideal circuit with a known answer in tests/test_measure.py.
+(ac_f0q.inc), the scaling of two tones to a 300 mVpp envelope (envelope.inc), and the loop gain and phase
+margin of a broken loop (loopgain.inc, pm.inc). Each snippet has a test on an ideal circuit with a known
+answer in tests/test_measure.py.
 
 ## Whole-circuit benches
 
@@ -15,7 +16,7 @@ has a test on an ideal circuit with a known answer in tests/test_measure.py.
 | tune | f0 at V_C = 0.4 and 1.4 V; a search of V_C for f0 = 1 MHz at the published V_P; the largest Q at V_P = vdd, with V_C at both ends of the window and at the tuned value | vc_v, f0_err_pct, f0_lo_mhz, f0_hi_mhz, q_vpmax |
 | qtune | at the published V_C, searches V_P for Q = 5, 10 and 20 | vp5_v, vp10_v, vp20_v, q5, q10, q20, f0_shift_pct, q_vdd, q_vp0 |
 | thd | tuned to 1 MHz and Q = 10, a 1 MHz tone set from the AC gain and scaled once by a first transient's swing, for 310 mVpp differential at BP | vc_v, vp_v, thd_pct, vbp_mvpp |
-| im3 | tuned as thd, two tones at 0.98 and 1.02 MHz for a 300 mVpp envelope at BP | vc_v, vp_v, im3_dbc, vbp_mvpp |
+| im3 | tuned as thd, two tones at 0.98 and 1.02 MHz set from the AC gain, then scaled from a supply ramp until the BP envelope lies in 300.5..303 mVpp, at most 5 passes; the pass that lands is the record, and with none the deck writes no record | vc_v, vp_v, env_mvpp, env_passes, im3_dbc, vbp_mvpp |
 | noise | output noise at BP from 10 kHz to 10 MHz on 1000 points a decade, with each group's share | vn_uvrms, vn_thermal_uvrms, vn_flicker_uvrms |
 | cmloop | both common-mode loops broken at vpo, at V_C = 0.4 V, vc_nom and 1.4 V and V_P = 0, vp_nom and vdd | pm_deg, pm_int1_deg, pm_int2_deg, ugf_mhz |
 | biasloop | the V_C-to-current amplifier's loop at V_C = 0.4 V, vc_nom and 1.4 V | pm_deg, ugf_mhz |
