@@ -36,13 +36,14 @@ alterparam ramp = 1
 reset
 .include lib/optran.inc
 save v(bpp) v(bpn)
-tran 5n 65u 0 10n
+tran 5n 45u 0 10n
 
 * rescale the tone
 * compression or a tone a little off the peak can leave the swing short, so the tone is scaled
-* once by the first pass's swing; the ring-up (Q/(pi f0) = 3.2 us) has settled by 55 us
+* once by the first pass's swing, read 20 us after the tone's start: six time constants of the ring-up
+* (Q/(pi f0) = 3.2 us) leave 0.2 %, against the 3 % that the swing keeps above 300 mVpp
 let vbp = v(bpp) - v(bpn)
-meas tran m_pp1 pp vbp from=55u to=65u
+meas tran m_pp1 pp vbp from=35u to=45u
 let m_amp2 = $s_amp * swing / m_pp1
 set s_amp = "$&m_amp2"
 let m_mvpp = 2 * m_amp2 * 1e3
