@@ -261,3 +261,34 @@ corner named, from the block benches (benches/blocks/) or the biquad benches (be
    (38 s of the deck's 42 were the DC sweeps; it now ends in 24 s beside five other simulations); the THD
    runs settle 20 us, 6 time constants at Q = 10. `.ci/run` then took 1592 s (26.5 minutes, fresh clone of
    8298d17, closing run 1 of issue 7): spec 1354 s, faults 224 s.
+
+## Fourth pass: run time and the two-tone envelope
+
+### im3, thd and cmloop (`signoff sim signoff/biquad.toml BENCH --corner C` at tt, ss_cold and ff_cold)
+
+1. **The two-tone envelope was not held to 300 mVpp.** Cause: im3 scaled its tones once, by the swing of a
+   first transient over one beat from 35 us, while the FFT reads the last 50 us of a second run: at tt the
+   first pass read 312.7 mVpp and the record 299.15 mVpp, at ss_cold 317.3 and 298.92 mVpp. Fix:
+   benches/lib/envelope.inc scales the tones until the envelope over the FFT's window lies in 300.5..303 mVpp
+   (by the envelope's ratio, then along the secant of the last two passes), at most 5 passes; the pass that
+   lands is the record, and without one the deck writes no record, so the post fails. The lower bound is 300.5
+   because the post's DFT grid (64 points a period of 1.06 MHz) reads the swing up to 0.1 % low. At tt the
+   envelope lands in two passes, as many transients as before; at ff_cold (window then 300..303 mVpp) the
+   first pass's beat read 0.6 % above the FFT's window and the second pass 299.79 mVpp, so a third 100 us pass
+   landed at 301.49.
+2. **One operating point shared by cmloop's four AC runs of a point does not hold.** Tried: one 40 us
+   pseudo-transient, then the injections switched by `alter vlg1 acmag = 0` (this takes without a reset,
+   where alterparam does not) and a 1 us pseudo-transient before each later AC run, to start from the last
+   solution. Cause: every AC analysis solves its operating point again, and the AC sweep leaves its complex
+   solution in the node-voltage vector that the next pseudo-transient starts its capacitors from, so the
+   operating point after an AC run was 0.47 V off on bp_p and 0.2..0.5 V off on vpo, and every phase margin
+   read -1000. Nor does a plain Newton start help: its first iteration takes each MOSFET's voltages from
+   defaults, and at tt it failed and fell back to the pseudo-transient, 0.5 mV away on bp_p. cmloop keeps one
+   40 us pseudo-transient for each AC run; the four injections of a point need four.
+3. **thd's first transient ran as long as the record.** It reads only the swing that scales the tone, and it
+   read it 40 us after the tone's start, where the record needs its last 10 periods settled. Fix: the first
+   pass runs 45 us and reads the swing from 35 us, six time constants of the ring-up (0.2 %, against the
+   3 % that the 310 mVpp aim keeps above the row's 300). THD moved from 0.081785 to 0.081816 % at tt (+0.003
+   dB, 307.97 to 308.08 mVpp), from 0.13411 to 0.13357 % at ss_cold (-0.035 dB, 310.36 to 309.78 mVpp) and
+   from 0.11939 to 0.11947 % at ff_cold (+0.006 dB, 304.15 to 304.45 mVpp); 130 us of transient per corner
+   became 110.
