@@ -262,7 +262,120 @@ corner named, from the block benches (benches/blocks/) or the biquad benches (be
    runs settle 20 us, 6 time constants at Q = 10. `.ci/run` then took 1592 s (26.5 minutes, fresh clone of
    8298d17, closing run 1 of issue 7): spec 1354 s, faults 224 s.
 
-## Fourth pass: run time and the two-tone envelope
+## Fourth pass: the cold corner, the redrawn integrator and the benches
+
+### common-mode ring (`signoff sim signoff/biquad.toml ota_cm --corner C --schematic`, and probe decks)
+
+1. **The common-mode ring passes 0.3 at 1.62 V, slow and cold.** The new bench ota_cm holds the ota's outputs
+   at vcmi and its vpo at the replica's DC voltage, as the cmfb holds them against a held output, and prints
+   the output common-mode current of both outputs per volt of input common mode (g_cm) with each tail's room
+   above V_DSsat and its g_ds, at V_C = 1.4 V. With the ota of the closing pass (tails at W 5):
+
+   | corner | I0 (uA) | MT1 room (mV), g_ds (uS) | MT2 room, g_ds | MFA room, g_ds | MS1 room (mV) | g_cm (uS) |
+   |---|---|---|---|---|---|---|
+   | tt | 32.2 | 378, 0.95 | 389, 3.41 | 402, 0.30 | 218 | 5.16 |
+   | ss_cold | 28.9 | 139, 3.22 | 152, 8.13 | 154, 0.93 | -5 | 13.6 |
+   | ss_hot | 27.9 | 227, 1.42 | 237, 4.47 | 242, 0.43 | 76 | 7.03 |
+   | ff_cold | 37.8 | 545, 0.90 | 555, 3.43 | 577, 0.29 | 354 | 5.09 |
+   | ff_hot | 36.4 | 648, 0.69 | 654, 2.66 | 684, 0.23 | 455 | 3.42 |
+
+   The ring gain was read from probe decks (scratch copies of a reach run's deck at each corner, not committed):
+   AC-only sources in series with gm1's two inputs and in int2's loop break, one AC run at 1 Hz for each, and
+   their weighted sum that holds vpo2 still; the ring gain is the LP common mode returned over gm1's input
+   common mode (and the same through gm2 with int1's loop open). With int2's loop open, at V_C = 0.4 V, the
+   published V_C and 1.4 V: 0.48, 0.58 and 0.63 at ss_cold on the extracted integrator of the closing pass;
+   on the schematic integrator 0.33, 0.28, 0.04 (tt), 0.50, 0.61, 0.69 (ss_cold), 0.37, 0.32, 0.05 (ss_hot),
+   0.27, 0.23, 0.09 (ff_cold) and 0.19, 0.07, 0.005 (ff_hot). With int1's loop open it is about half. The
+   ring gain does not depend on V_P. Cause: the tails' g_ds at 1.62 V, slow and cold (MT1's is 3.4 times tt's,
+   MT2's 2.4 times), and, at V_C = 0.4 V at every corner, the cmfb's transconductance falling with I0 faster
+   than the tails' g_ds. The ring stays below 1, so both loops read positive at 1 Hz, but not below 0.3.
+   Four attempts, each on the schematic integrator, none kept:
+
+   - the tail sources at L 4 (MB0, MT1, MFA, MFB at W 10, MFC at L 8) and MT2 and MPD at L 2 (W 5): g_cm at
+     V_C = 1.4 V fell to 2.45 (tt) and 10.8 uS (ss_cold) and the ring at ss_cold to 0.13, 0.16 and 0.24, but
+     im3 read -31.6 (tt), -30.9 (ss_cold) and -27.7 dBc (ff_cold) against -37.4, -32.3 and -32.8 with the
+     kept ota, since gsq at L 2 slows the squarer's copy (about 5 MHz). MT2 at L 1.5 gave 0.18, 0.20, 0.29;
+     MT2 at L 2 alone 0.27, 0.30, 0.39;
+   - part of each output source on the ota's own replica vpr, the cmfb driving the rest: with 16 of 20 units
+     on vpr the ring at ss_cold read 0.11, 0.25 and 0.18, but at V_C = 0.4 V the cmfb lost its hold (at tt
+     int1's loop gain at 1 Hz 4.5e-9 and int2's -47, refused); 10 and 12 units with the L 4 tails read 0.15,
+     0.24, 0.38 and 0.12, 0.21, 0.35 at ss_cold, and the loops' unity gain fell to 0.1..2.4 MHz;
+   - the bias cell's replica ceiling 0.40 V below vdd (R12 at L 200, from 0.25 V): vcmi 0.395 V at ss_cold,
+     MT1's room 237 mV and g_ds 1.56 uS there, g_cm 7.5 uS (1.46 times tt's), the ring 0.41, 0.25 and 0.05;
+     but at ss_hot the ceiling (0.530 V) meets vfix (0.524 V), the soft minimum pulls vcmi from 0.516 to
+     0.473 V, V_P for Q = 10 moves from 1.11 to 1.48 V and im3 from -38.0 to -31.5 dBc. The output stage
+     explains it: at high I0 the NMOS cascode MK is in triode (vnc from MFD, W/L 1/40, rises as the root of
+     I0, to 1.03..1.10 V at V_C = 1.4 V, which leaves MK 18..92 mV of V_DS), so the output resistance, and
+     with it A0 and Q, follows the output common mode;
+   - MFD at L 8 (W/L 1/16) with that ceiling, so that vnc follows MO's V_DSsat: THD 0.30 % and im3 -14.5 dBc
+     at ss_cold, -18.1 dBc at ss_hot, since MO then runs out of V_DS at the peak.
+
+   Kept: ota_damp's tails and follower sources at W 5, as the ota's. The ring stays open in signoff/pending,
+   with MS1's room at ss_cold (-5..-14 mV, since MC's gate on sqd pins xp). Next: a vnc that tracks MO's
+   V_DSsat plus MK's V_GS with a fixed margin, and a cascode bias for MC of its own, before the ceiling again.
+
+### integ layout (`make layout`, `signoff run signoff/integ.toml`, `signoff extract signoff/integ.toml integ`)
+
+1. **The input pair owned the edge fingers.** M1 and M2 were drawn ABBA on one active, both inp fingers at its
+   ends, and d1 had both outer drain stripes (5.59 against 2.98 um^2). Fix: two mirrored actives with a dummy
+   at each end and two 9 um fingers a device; the schematic states M1 and M2 with nf = 2. A dummy beside a
+   drain cannot be shorted on that drain without about 31 fF of gate on d1 or d2 (38 fF against 4 fF in a
+   one-device AC run), so the dummies beside d1, d2 and sqd are off with gate and source on the pair's source,
+   and the schematic holds them (MD1..MD4), so that LVS compares one circuit.
+2. **Differential nets differed by up to 14 %.** Running a pair's tracks side by side at one length raised
+   their coupling (d1-d2 3.8 to 9.5 fF, outp-outn 10 to 38 fF, mp-mn 28 to 55 fF). Fix: each pair's nets on
+   either side of a supply, bias or empty track, their order swapped from one channel to the next, and listed
+   balancing metal for the rest (track extensions on1 8, d2 10, xn 7, spb 16 and mn 20 um, metal2 buses of
+   0.8 um for outn and 1.3 um for mn between the capacitor rows). A metal3 bus for mn broke capm.11 and shorted
+   the plates, and a metal4 one for outn broke met4.2 against the bottom-plate contacts; both are metal2 within
+   3.7 um of the middle. Extracted wiring, with junctions from ad, as, pd and ps at the kit's zero-bias tt
+   values (a script that was not committed), before and after:
+
+   | pair | wiring before (fF) | after (fF) | wiring and junctions after (fF) |
+   |---|---|---|---|
+   | on1/on2 | 17.0/19.3 (-12.7 %) | 25.1/25.1 (0.0 %) | 43.4/43.2 (+0.4 %) |
+   | xp/xn | 30.1/34.0 (-12.2 %) | 32.7/32.8 (-0.3 %) | 37.6/37.6 (-0.1 %) |
+   | spa/spb | 53.4/59.3 (-10.5 %) | 54.3/54.1 (+0.4 %) | 67.5/67.4 (+0.2 %) |
+   | d1/d2 | 22.2/22.8 (-2.7 %) | 30.3/30.2 (+0.3 %) | 38.3/38.2 (+0.2 %) |
+   | outp/outn | 566.1/555.7 (+1.9 %) | 210.1/209.9 (+0.1 %) | 241.2/240.9 (+0.1 %) |
+   | inp/inn | 43.7/43.5 (+0.5 %) | 31.1/31.0 (+0.3 %) | 31.1/31.0 (+0.4 %) |
+   | mp/mn | 611.9/613.4 (-0.2 %) | 265.0/263.8 (+0.5 %) | 271.1/269.8 (+0.5 %) |
+
+3. **Drawn fingers differed from the schematic's.** The squarer pairs were drawn as 1 um fingers against 2 um,
+   the cmfb's nfet mirror as 0.5 against 1 um, M5..M7 as 0.5 um x 14 against 1 um x 7, M9 and M11 as 8 against
+   16 um, M1..M4 of the cmfb as four fingers against one. Fix: every device is drawn in the schematic's finger
+   width and count (checked in the extracted netlist); the cmfb's M1..M4 are now single fingers of 24 and
+   22.8 um, so their common-centroid split is gone. One row of shared-source fingers gives an odd count to at
+   most two devices, and M5, M6 and M7 have seven each, so M5 has a row of its own.
+4. **The extraction counted metal4 over the MIM top plate.** 9587 um^2 of metal4 lay over the plates (598 um^2
+   a unit from the generator's cell), which Magic counts on top of the MIM model: 453 and 450 fF between outp
+   and mp and between outn and mn, about 10.48 pF a side against the model's 10.03. Fix: the top-plate contact
+   drawn as a 1 um strip (the generator's ccov 4); 397 um^2 of metal4 remain over the plates, 60 and 67 fF, so
+   about 10.09 pF a side. f0 at a given V_C rose about 3.9 %, and the published point moved to vc_nom 0.7910 V
+   and vp_nom 0.8274 V (tune and qtune at tt). With the capacitors at their model value (the schematic
+   integrator with the extracted wiring), tune at ff_cold finds V_C = 0.590 V (f0 error 0.0015 %).
+5. **The slot search in the layout script.** The routing is now an explicit table of each row's tracks and each
+   net's spine, with whole-word names; a row whose nets differ from the table stops the build. A Tcl error in
+   the script used to leave the previous GDS in place, and make passed; the Makefile now removes it first.
+   The cell grew from 50461 to 64911 um^2.
+
+### benches
+
+1. **An ideal copy of vcm set gm_i's input common mode.** Fix: the input sources hang from the vcm port through
+   their 1 kOhm resistors; nominal at tt read the same f0, Q and LP gain to five digits, tune's V_C moved
+   0.02 mV, since the inputs draw about 8 nA from the port.
+2. **The integrator's own bench ran on ideal sinks, unloaded, from a plain operating point.** Fix: the bias
+   cell at the V_C that gives unity gain at 1 MHz (searched over 0.4..1.4 V, 0.7998 V at tt), an ota input
+   pair and a follower pair with 1 pF as the load, the pseudo-transient operating point, and a DC servo of
+   the bench's own (2 % of the differential output back on the inputs). The leaves come in through
+   signoff/integ.toml's [spice] include: listed as cells without layout, they failed the row (an analog
+   configuration runs a row on the extracted netlist of every listed cell). integ_thd moved by at most 0.007
+   points, ss_cold still the worst (0.165 %).
+3. **Wiring was missing under the mismatch rows.** Fix: the cmfb's inner nets and the integrator's nets in
+   integ_sch at their extracted values, the ota's nets (d1, d2, on1, on2, xp, xn, spa, spb, cs, gsq, sqd, vnc,
+   vpr) at the redrawn integrator's extracted wiring, the follower's estimated. The review's 73..77 fF on d1
+   and d2 is not what this extraction gives: 30.3 fF of wiring and 8 fF of junction, the rest being gates that
+   the models hold. mc at ss_cold (3 samples, before the redraw) moved Q up by 0.04 and V_C by 8 mV.
 
 ### im3, thd and cmloop (`signoff sim signoff/biquad.toml BENCH --corner C` at tt, ss_cold and ff_cold)
 
