@@ -86,8 +86,11 @@ build/lvs/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set lvs_ignore 1' -o build/xschem_lvs $<
 	@grep -q '^\*\*\.subckt $* ' build/xschem_lvs/$*.spice || { echo "netlist of $* is missing or has no subcircuit"; exit 1; }
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem_lvs/$*.spice > $@
-build/lvs/integ.spice: spice/integ.spice build/lvs/ota.spice build/lvs/cmfb.spice
-	{ cat build/lvs/ota.spice build/lvs/cmfb.spice; sed -e '/^cw_/d' -e '/^\* estimated wiring/d' spice/integ.spice; } > $@
+# the layout's dummies that are not shorted (layout/dummies.spice) go into the ota before its .ends
+build/lvs/integ.spice: spice/integ.spice build/lvs/ota.spice build/lvs/cmfb.spice layout/dummies.spice
+	@test "$$(tail -n 1 build/lvs/ota.spice)" = ".ends" || { echo "build/lvs/ota.spice does not end in .ends"; exit 1; }
+	{ sed '$$d' build/lvs/ota.spice; cat layout/dummies.spice; echo .ends; cat build/lvs/cmfb.spice; \
+	  sed -e '/^cw_/d' -e '/^\* estimated wiring/d' spice/integ.spice; } > $@
 
 # the layout picture committed in doc/, from the gds
 layout-png: build/layout/integ.gds

@@ -274,24 +274,3 @@ C {lab_pin.sym} 1300 2070 0 1 {name=l356 sig_type=std_logic lab=vss}
 C {capa.sym} 1400 2040 0 0 {name=CW15 m=1 value=54f footprint=1206 device="wire estimate" lvs_ignore=open}
 C {lab_pin.sym} 1400 2010 0 1 {name=l357 sig_type=std_logic lab=spb}
 C {lab_pin.sym} 1400 2070 0 1 {name=l358 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2300 0 0 {name=MD1 L=2 W=9 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 2270 0 1 {name=l359 sig_type=std_logic lab=cs}
-C {lab_pin.sym} 20 2330 0 1 {name=l360 sig_type=std_logic lab=d1}
-C {lab_pin.sym} -20 2300 0 0 {name=l361 sig_type=std_logic lab=cs}
-C {lab_pin.sym} 20 2300 0 1 {name=l362 sig_type=std_logic lab=cs}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 2300 0 0 {name=MD2 L=2 W=9 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 2270 0 1 {name=l363 sig_type=std_logic lab=cs}
-C {lab_pin.sym} 320 2330 0 1 {name=l364 sig_type=std_logic lab=d2}
-C {lab_pin.sym} 280 2300 0 0 {name=l365 sig_type=std_logic lab=cs}
-C {lab_pin.sym} 320 2300 0 1 {name=l366 sig_type=std_logic lab=cs}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 2300 0 0 {name=MD3 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 2270 0 1 {name=l367 sig_type=std_logic lab=spa}
-C {lab_pin.sym} 620 2330 0 1 {name=l368 sig_type=std_logic lab=sqd}
-C {lab_pin.sym} 580 2300 0 0 {name=l369 sig_type=std_logic lab=spa}
-C {lab_pin.sym} 620 2300 0 1 {name=l370 sig_type=std_logic lab=spa}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 2300 0 0 {name=MD4 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 920 2270 0 1 {name=l371 sig_type=std_logic lab=spb}
-C {lab_pin.sym} 920 2330 0 1 {name=l372 sig_type=std_logic lab=sqd}
-C {lab_pin.sym} 880 2300 0 0 {name=l373 sig_type=std_logic lab=spb}
-C {lab_pin.sym} 920 2300 0 1 {name=l374 sig_type=std_logic lab=spb}
-T {MD1..MD4: end dummies of the input pair (beside d1 and d2) and of the squarer pairs (beside sqd), off with gate and source on the pair's source; drawn so that no active device owns an edge finger} -100 2360 0 0 0.2 0.2 {}

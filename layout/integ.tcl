@@ -1,5 +1,5 @@
 # mp: total width, length and fingers, as spice/integ.spice gives them
-set mp_w 29
+set mp_w 24
 set mp_l 1.5
 set mp_nf 2
 

@@ -26,8 +26,12 @@ answer in tests/test_measure.py.
 | reach | f0 at V_C = 1.4 V | f0_max_mhz |
 | mc | one mismatch sample of `biquad_sch`, the copy on the schematic integrator: Q at the published V_P after an f0 search, and the output offset | vc_v, q, offset_mv (the larger of the BP and LP offsets) |
 
-benches/integ.sp is the drawn integrator's own bench (signoff/integ.toml): the integrator alone with ideal
-I0 sinks searched for unity gain at 1 MHz, a tone rescaled to 302 mVpp, and its THD (`integ_thd`).
+benches/integ.sp is the drawn integrator's own bench (signoff/integ.toml): the integrator biased by the bias
+cell at the V_C that gives unity gain at 1 MHz (searched over 0.4..1.4 V), loaded by an ota input pair and a
+follower pair with their 1 pF, from the pseudo-transient operating point; a DC servo of the bench's own, outside
+the IP, feeds 2 % of the differential output back to the inputs. A 1 MHz tone is rescaled to 302 mVpp at the
+output and its THD is `integ_thd`. The bias, ota and sf netlists come in through that configuration's [spice]
+include, so that integ is its only cell.
 
 ## Leaf benches
 
@@ -43,6 +47,7 @@ ota's output current at I0 = 13 uA, 6.24 uA a side.
 | blocks/ota.sp | g_us (G with the outputs held), gerr_pct and gerr_plain_pct (DC gain error at v_d = 150 mV, linearized and plain pair), thd_pct and h2..h5 (short-circuit output current, 150 mV peak at 1 MHz), lag_rad (into 10 pF a side at 1 MHz), lag150_rad (with 150 mV of DC input), gdf_pct and phdf_mrad (change of the fundamental's gain and lag at 150 mV peak against 5 mV), rout_mohm, a0, idd_ua, and for ota_damp g3_us, ratio and idd3_ua; vpr_v, iq_ua, gvpo_us, cvpo_ff, cin_ff and ioff_pct for the cmfb and the integrator |
 | blocks/cmfb.sp | pm_deg and ugf_mhz of one integrator's common-mode loop at r = 5 kOhm, 800 Ohm and 300 Ohm, with a stand-in output stage made of the ota's own source and cascode units; the cmfb's current |
 | blocks/bias.sp | I0 at V_C = 0.4, 0.8 and 1.4 V, i0_slope_us and v0_v, i0_mono, vcm_v and vcmi_v, vcmi_move_mv and vcm_move_mv with +-2 uA into the vcm port, ivp_ua and vp_fall_us (the vp pull-down), idd_ua, pm_deg and ugf_mhz of the V_C loop |
+| blocks/ota_cm.sp | run by `signoff sim signoff/biquad.toml ota_cm --corner C --schematic` (no row names it), at V_C = 1.4 V unless `--at vc_set=...`: the ota of an integrator with its outputs held at vcmi and its vpo at the replica's DC voltage; gcm_us (the output common-mode current of both outputs per volt of input common mode) and gcm_damp_us for ota_damp on its replica; the room above V_DSsat and the g_ds of MT1, MT2, MFA, MFB and MS1 (mt1_room_mv, mt1_gds_us and so on), and i0_ua |
 | blocks/sf.sp | gain, pole_mhz, thd_pct (300 mVpp differential at 1 MHz), idd_ua, out_cm_v, hr_mv (headroom of the source devices at the positive peak) |
 
 ## The model bench
