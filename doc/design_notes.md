@@ -393,9 +393,9 @@ corner named, from the block benches (benches/blocks/) or the biquad benches (be
    overdrive). Fix: MP at W 24 (from 29), so that the same lead needs more overdrive: Q = 10 at V_P = 0.8795 V,
    Q = 20 at 1.649 V, Q at vdd 20.97 (qtune at tt); mc_q then reads 8.07 at its worst sample, a thin margin
    over 8, and q_vpmax 25.7..30.8.
-3. **cm_pm at ff_cold reads 59.5 degrees,** against the 60 designed and 60.3 of the closing pass: the redrawn
-   integrator's wiring on the cmfb's nets (dx 63 fF). It meets the row's 55; the cmfb's dx node was not sped
-   up in this pass.
+3. **cm_pm at ff_cold reads 59.5 degrees,** against the 60 designed and 60.3 of the closing pass, after the
+   redraw and MP's resize; which of the two moved it was not run apart. It meets the row's 55; the cmfb's dx
+   node was not sped up in this pass.
 
 ### im3, thd and cmloop (`signoff sim signoff/biquad.toml BENCH --corner C` at tt, ss_cold and ff_cold)
 
