@@ -39,37 +39,37 @@ Rows still missed are in signoff/pending. The drawn integrator's own row, integ_
 signoff/integ.toml`, which CI runs; it is not repeated here.
 
 <!-- results: begin -->
-Run: closing run 1 of issue 7 (.ci/run in a fresh clone of 8298d17), from build/signoff/biquad/spec/table.md.
+Run: closing run 1 of issue 13 (signoff run signoff/biquad.toml in the working tree of 760e15c), from build/signoff/biquad/spec/table.md.
 
 | row | limit | worst | where | least | greatest | margin | from |
 |---|---|---|---|---|---|---|---|
-| f0_tune_err | ≤ 1 % | 0.0073 | ff_hot | 0 | 0.0073 | +99.3 % | schematic leaves, extracted integ |
-| f0_tune_vc | 0.4..1.4 V | 1.1545 | ss_hot | 0.60999 | 1.1545 | +17.5 % | schematic leaves, extracted integ |
+| f0_tune_err | ≤ 1 % | 0.006 | ff_hot | 0 | 0.006 | +99.4 % | schematic leaves, extracted integ |
+| f0_tune_vc | 0.4..1.4 V | 1.1111 | ss_hot | 0.59222 | 1.1111 | +20.6 % | schematic leaves, extracted integ |
 | q_set_5 | 4.9..5.1 | 5 | tt | 5 | 5 | +2.0 % | schematic leaves, extracted integ |
 | q_set_10 | 9.8..10.2 | 10 | tt | 10 | 10 | +2.0 % | schematic leaves, extracted integ |
-| q_set_20 | 19.6..20.4 | 19.997 | tt | 19.997 | 19.997 | +2.0 % | schematic leaves, extracted integ |
-| q_f0_shift | ≤ 2 % | 0.2801 | tt | 0.2801 | 0.2801 | +86.0 % | schematic leaves, extracted integ |
-| thd_bp | ≤ 1 % | 0.13411 | ss_cold | 0.081785 | 0.13411 | +86.6 % | schematic leaves, extracted integ |
-| thd_swing | ≥ 300 mVpp | 304.15 | ff_cold | 304.15 | 310.36 | +1.4 % | schematic leaves, extracted integ |
-| noise_out | ≤ 400 uVrms | 336.5 | tt | 336.5 | 336.5 | +15.9 % | schematic leaves, extracted integ |
-| mc_q | 8..12.5 | 8.1614 | ss_cold sample 17 | 8.1614 | 9.355 | +2.0 % | schematic leaves, schematic integ (integ_sch) |
-| mc_offset | ≤ 25 mV | 23.073 | ss_cold sample 11 | 2.1109 | 23.073 | +7.7 % | schematic leaves, schematic integ (integ_sch) |
-| cm_pm | ≥ 55 deg | 60.28 | ff_cold | 60.28 | 76.336 | +9.6 % | schematic leaves, extracted integ |
-| bias_pm | ≥ 60 deg | 85.722 | ff_cold | 85.722 | 87.171 | +42.9 % | schematic leaves, extracted integ |
-| supply_current | ≤ 330 uA | 304.96 | tt | 304.96 | 304.96 | +7.6 % | schematic leaves, extracted integ |
-| function_nominal_f0 | 0.99..1.01 MHz | 0.99994 | tt | 0.99994 | 0.99994 | +1.0 % | schematic leaves, extracted integ |
-| function_nominal_q | 9..11 | 10.006 | tt | 10.006 | 10.006 | +9.0 % | schematic leaves, extracted integ |
-| function_tuned_f0 | 0.99..1.01 MHz | 1.0006 | ss_hot | 0.99958 | 1.0006 | +0.9 % | schematic leaves, extracted integ |
-| function_tuned_q | 9..11 | 10.026 | ff_cold | 9.9957 | 10.026 | +8.9 % | schematic leaves, extracted integ |
-| model_f0 | ≤ 2 % | 1.277 | ff_hot | 0.1739 | 1.277 | +36.2 % | model against schematic leaves, extracted integ |
-| f0_reach_2mhz (stretch) | ≥ 2 MHz | 1.3932 | ss_cold | 1.3932 | 1.3932 | -30.3 % | schematic leaves, extracted integ |
-| dynamic_range (stretch) | ≥ 60 dB | 53.5 | ff_cold | 53.5 | 64.81 | -10.8 % | model against schematic leaves, extracted integ |
-| model_q | ≤ 5 % | 2.029 | tt | 2.029 | 2.029 | +59.4 % | model against schematic leaves, extracted integ |
-| q_vpmax | ≤ 40 | 29.359 | ff_hot | 24.229 | 29.359 | +26.6 % | schematic leaves, extracted integ |
-| im3 | ≤ -40 dBc | -29.678 | ss_cold | -38.328 | -29.678 | -25.8 % | schematic leaves, extracted integ |
-| tune_vc_margin | 0.5..1.3 V | 1.1545 | ss_hot | 0.60999 | 1.1545 | +11.2 % | schematic leaves, extracted integ |
-| vp_released_q | ≤ 3 | 1.999 | ff_cold | 1.2513 | 1.999 | +33.4 % | schematic leaves, extracted integ |
-| nominal_lp_gain | 0.95..1.05 | 0.99806 | tt | 0.99806 | 0.99806 | +4.9 % | schematic leaves, extracted integ |
+| q_set_20 | 19.6..20.4 | 20 | tt | 20 | 20 | +2.0 % | schematic leaves, extracted integ |
+| q_f0_shift | ≤ 2 % | 0.2478 | tt | 0.2478 | 0.2478 | +87.6 % | schematic leaves, extracted integ |
+| thd_bp | ≤ 1 % | 0.13533 | ff_cold | 0.080012 | 0.13533 | +86.5 % | schematic leaves, extracted integ |
+| thd_swing | ≥ 300 mVpp | 301.44 | ff_cold | 301.44 | 309.89 | +0.5 % | schematic leaves, extracted integ |
+| noise_out | ≤ 400 uVrms | 341.51 | tt | 341.51 | 341.51 | +14.6 % | schematic leaves, extracted integ |
+| mc_q | 8..12.5 | 8.0675 | ss_cold sample 17 | 8.0675 | 9.2322 | +0.8 % | schematic leaves, schematic integ (integ_sch) |
+| mc_offset | ≤ 25 mV | 23.061 | ss_cold sample 11 | 2.123 | 23.061 | +7.8 % | schematic leaves, schematic integ (integ_sch) |
+| cm_pm | ≥ 55 deg | 59.517 | ff_cold | 59.517 | 76.465 | +8.2 % | schematic leaves, extracted integ |
+| bias_pm | ≥ 60 deg | 85.72 | ff_cold | 85.72 | 87.171 | +42.9 % | schematic leaves, extracted integ |
+| supply_current | ≤ 330 uA | 293.11 | tt | 293.11 | 293.11 | +11.2 % | schematic leaves, extracted integ |
+| function_nominal_f0 | 0.99..1.01 MHz | 0.99989 | tt | 0.99989 | 0.99989 | +1.0 % | schematic leaves, extracted integ |
+| function_nominal_q | 9..11 | 10.017 | tt | 10.017 | 10.017 | +8.9 % | schematic leaves, extracted integ |
+| function_tuned_f0 | 0.99..1.01 MHz | 1.0007 | ss_hot | 0.99964 | 1.0007 | +0.9 % | schematic leaves, extracted integ |
+| function_tuned_q | 9..11 | 10.045 | ff_cold | 9.9994 | 10.045 | +8.7 % | schematic leaves, extracted integ |
+| model_f0 | ≤ 2 % | 0.9182 | ff_hot | 0.1072 | 0.9182 | +54.1 % | model against schematic leaves, extracted integ |
+| f0_reach_2mhz (stretch) | ≥ 2 MHz | 1.4349 | ss_cold | 1.4349 | 1.4349 | -28.3 % | schematic leaves, extracted integ |
+| dynamic_range (stretch) | ≥ 60 dB | 55.93 | ff_hot | 55.93 | 64.6 | -6.8 % | model against schematic leaves, extracted integ |
+| model_q | ≤ 5 % | 1.079 | tt | 1.079 | 1.079 | +78.4 % | model against schematic leaves, extracted integ |
+| q_vpmax | ≤ 40 | 30.79 | ff_hot | 25.689 | 30.79 | +23.0 % | schematic leaves, extracted integ |
+| im3 | ≤ -40 dBc | -31.313 | ss_cold | -36.948 | -31.313 | -21.7 % | schematic leaves, extracted integ |
+| tune_vc_margin | 0.5..1.3 V | 1.1111 | ss_hot | 0.59222 | 1.1111 | +14.5 % | schematic leaves, extracted integ |
+| vp_released_q | ≤ 3 | 2.0998 | ff_cold | 1.2981 | 2.0998 | +30.0 % | schematic leaves, extracted integ |
+| nominal_lp_gain | 0.95..1.05 | 0.99773 | tt | 0.99773 | 0.99773 | +5.0 % | schematic leaves, extracted integ |
 
 <!-- results: end -->
 
