@@ -1,8 +1,9 @@
 # Design review
 
-Three reviews have read the design: a review of the plan (R1..R9), a second reading of the plan against
-the specification (cases 1..3), and a review of the first whole circuit, its netlists and waveforms, on
-benches that its own configuration did not hold (N1..N12). Each finding is listed once below with its
+Four reviews have read the design: a review of the plan (R1..R9), a second reading of the plan against
+the specification (cases 1..3), a review of the first whole circuit, its netlists and waveforms, on
+benches that its own configuration did not hold (N1..N12), and a review of the drawn integrator at five
+corners, its layout, extraction and benches (S1..S13). Each finding is listed once below with its
 failing case, its severity, the fix (or the reason for none) and the test or run that covers it. Severity
 is high where a row of the specification fails or the filter can oscillate, medium where a row holds only
 at some corners or with little margin, and low for a measurement or a document.
@@ -40,6 +41,27 @@ run, that run is named.
 | N10 | the vcm port set the inner common mode | high | cmfb references on vcmi; the port is a follower copy | benches/blocks/bias.sp with +-2 uA on the port (vcmi moves 1.7 uV at most) |
 | N11 | V_P driven to vdd and let go held Q at 22..41 | medium | a pull-down of about 0.08 uA on vp inside bias | tuned: V_P driven to vdd and released (project row vp_released_q, at most 3) |
 | N12 | the mismatch rows would have moved to the extracted integrator | medium | the mc deck runs a copy of biquad on a schematic copy of integ (integ_sch), made by the build | mc at ss_cold in CI; an extracted mc recorded in the design notes |
+
+
+Figures for S1..S13 are from closing run 1 of issue 13 (`signoff run` of both configurations in the working
+tree of 760e15c) unless the row names another run; the probe decks and block runs are those of the design
+notes, fourth pass.
+
+| id | failing case | severity | fix, or the reason for none | covered by |
+|---|---|---|---|---|
+| S1 | at ss_cold, V_C = 1.4 V the tails sat 92 mV above V_DSsat with five times tt's g_ds, the common-mode ring gain passed 1 and int2's loop was refused; MS1 in triode | high | the tails, follower sources and MB0 at W 5 in ota and ota_damp: both loops read positive at 1 Hz at every corner and V_C; g_cm at ss_cold is 13.6 against 5.16 uS at tt, the ring gain 0.50..0.70 at ss_cold and 0.33..0.37 at V_C = 0.4 V at tt and ss_hot, against 0.3; MS1 5..14 mV into triode at ss_cold. Four attempts recorded, none kept; open, on the pending list (cm_ring) | cmloop at five corners (cm_pm); ota_cm prints g_cm and each tail's room and g_ds at any corner; the ring from probe decks (design notes) |
+| S2 | ff_cold, V_C = 1.4 V, V_P = vdd: 53.8 degrees, the cmfb's dx pole near the crossover | high | the cmfb at c = 1 (M10 8 units, replica M12 11): 59.5 degrees at ff_cold, 60.3 before the redraw; 60 designed is not reached after the redraw | cmloop at ff_cold (cm_pm) |
+| S3 | the input pair had no end dummies and d1 owned both outer drain stripes; differential nets differed by up to 14 % | medium | two mirrored actives with end dummies, d1 and d2 two stripes each; every listed pair within 0.5 % in wiring (on1/on2, xp/xn, spa/spb, d1/d2, outp/outn, inp/inn, mp/mn) | LVS of the drawn integrator (the dummies listed in layout/dummies.spice); the extraction's table in the design notes |
+| S4 | drawn fingers differed from the schematic's (squarer pairs 1 against 2 um, cmfb mirror 0.5 against 1 um) | medium | every device drawn in the schematic's finger width and count; M1 and M2 stated as two fingers | LVS (total W and L); the finger table in the design notes, read from the extracted netlist |
+| S5 | metal4 over the MIM top plate counted on top of the MIM model, about 10.48 pF a side | medium | the top-plate contact drawn as a 1 um strip: about 10.09 pF a side; published point found again (vc_nom 0.7910 V, vp_nom 0.8795 V) | tune at ff_cold on the schematic integrator, capacitors at their model value: V_C = 0.590 V |
+| S6 | no wire loads on cmfb, sf and integ_sch; the ota's d1/d2 at 15 fF | medium | the ota's, cmfb's and integ_sch's nets at the redrawn integrator's extracted wiring, the follower's estimated; d1 and d2 carry 30 fF of wiring (the review's 73..77 fF counted more than the extraction's wiring) | mc at ss_cold (mc_q 8.07, mc_offset 23.06 mV); an extracted mc is not recorded |
+| S7 | an ideal amplifier copied vcm onto gm_i's input common mode | medium | the input sources hang from the vcm port through their 1 kOhm resistors | every whole-circuit bench |
+| S8 | the two-tone envelope read 298.7 mVpp at ss_cold | low | envelope.inc rescales until the envelope lies in 300.5..303 mVpp, at most 5 passes, and writes no record otherwise | im3 at five corners; tests/test_measure.py on a known two-tone circuit |
+| S9 | worst picks inside the decks untested in both orders | low | not done: pm.inc's first and last crossing, the minimum over runs in cmloop and biasloop and the largest Q in tune still have no test in both orders; tests/test_measure.py tests the post scripts' worst-of pick and a loop with one crossing only | open |
+| S10 | the integrator's own bench ran on ideal sinks, unloaded, from a plain operating point | medium | the bias cell, an ota and a follower pair as load, the pseudo-transient operating point, the bench's own DC servo | integ_thd at five corners (signoff/integ.toml) |
+| S11 | the layout script held a small router with short names | low | an explicit table of each row's tracks and each net's spine, whole-word names, constants explained | the layout picture; LVS and DRC |
+| S12 | comments and documents that no longer matched | low | bias M30's comment, the cmfb's and ota's wiring notes, benches.md's integ bench, the pending entries, each from a run | reading |
+| S13 | CI near its 30 minutes before the model bench | medium | not met: im3's envelope and thd's shorter first pass were the only changes kept; a shared operating point for cmloop does not hold in ngspice (design notes, fourth pass); `.ci/run` takes about 28 minutes on 8 cores and about 115 processor minutes, about 60 minutes on 2 cores | CI time in the closing note |
 
 ## Crossings
 
