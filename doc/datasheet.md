@@ -38,8 +38,8 @@ Top cell `biquad vdd vss iref vc vp inp inn bpp bpn lpp lpn vcm` (spice/biquad.s
 | vdd | supply | 1.62..1.98 V | positive supply |
 | vss | supply | 0 V | ground; the substrate of every leaf (vsub) joins it inside the top cell |
 | iref | in | 10 uA | reference current sunk into the IP from vdd |
-| vc | in | 0.4..1.4 V | f0 control; 1 MHz lies at 0.61..1.155 V over the five corners (tune bench, closing run 3 of issue 6) |
-| vp | in | 0..vdd | Q control: Q 5, 10, 20 at 0.674, 0.853, 1.644 V at tt (qtune bench, closing run 3 of issue 6); an open vp is pulled to 0 V, Q about 1.5 |
+| vc | in | 0.4..1.4 V | f0 control; 1 MHz lies at 0.592..1.111 V over the five corners (tune bench, closing run 1 of issue 13) |
+| vp | in | 0..vdd | Q control: Q 5, 10, 20 at 0.686, 0.879, 1.649 V at tt (qtune bench at the published V_C, in the working tree of e2e41fd); an open vp is pulled to 0 V, Q about 1.6 |
 | inp, inn | in | vcm ± 50 mV common mode | differential input, from 1 kΩ a side |
 | bpp, bpn | out | about 1.0 V common mode | bandpass output, PMOS followers, into 1 pF a side |
 | lpp, lpn | out | about 1.0 V common mode | lowpass output, PMOS followers, into 1 pF a side |
@@ -186,8 +186,8 @@ Against "A 1-MHz voltage-controlled continuous-time bandpass/lowpass filter usin
   integrator", Fig. 2) cancels the square law over ±2.4 V of input with a tail current that follows the
   input's square. Here the same principle runs on a PMOS LVT input pair in its own n-well, with the squarer's
   current added to the tail, and every device keeps V_DSsat + 50 mV at the peak of 300 mVpp differential at
-  ss_cold, 1.62 V. The output is 300 mVpp at 0.134 % THD at the worst corner (thd bench, closing run 3 of
-  issue 6), against the paper's 4 Vpp at 1 % on ±5 V ("Experimental results").
+  ss_cold, 1.62 V. The output is 300 mVpp at 0.135 % THD at the worst corner (thd bench, closing run 1 of
+  issue 13), against the paper's 4 Vpp at 1 % on ±5 V ("Experimental results").
 - **MP in a deep n-well between the capacitor and vss.** In the paper MP sits in series with C with its
   substrate tied to its source (eq. 2 and 3). Here MP is an nfet_01v8 between the capacitor's bottom plate
   and vss, so V_GS = V_P: r_d follows neither the output common mode nor the signal, and the overdrive
@@ -199,15 +199,21 @@ Against "A 1-MHz voltage-controlled continuous-time bandpass/lowpass filter usin
   instead of losing its integrators; an open vp is pulled to 0 V inside.
 - **Q̂ = 20 and a net lead.** The paper makes Q̂ = 10 and compensates the OTA's lag exactly (C r_d = τ, eq.
   6). Here gm3 is G/20 and MP leads by more than the OTA lags, so V_P moves Q both ways about 10: 5 to 20 at
-  a fixed V_C with f0 moving 0.28 % (qtune bench, closing run 3 of issue 6), against the paper's 5, 10 and 20
+  a fixed V_C with f0 moving 0.25 % (qtune bench, closing run 1 of issue 13), against the paper's 5, 10 and 20
   with f0 within 1 % (Fig. 6). The drawn OTA's own lag is 0.012..0.014 rad at 1 MHz near the tuned V_C at tt
   (the model bench's oint table), so that Q stays at most 40 with V_P at the supply over the whole V_C
-  window (29.4 at worst, tune bench, closing run 3 of issue 6).
+  window (30.8 at worst, tune bench, closing run 1 of issue 13).
 - **The V_C-to-current transfer.** The paper's g_mo is linear in V_C (eq. 4). Here I0 = (V_C − V_0)/R with
   V_0 about 0.32 V from a ratio of like resistors times an nfet diode voltage, so that V_0 does not move with
   the poly corner, and G, and f0, rise with V_C from 0.28 MHz at 0.4 V to 1.55 MHz at 1.4 V at tt (bench
-  ds_f0_vc, figure above). The paper reaches 2.3 MHz at most; here the slow corner at 1.62 V reaches 1.39 MHz
-  at 1.4 V (reach bench), short of the 2 MHz stretch goal.
+  ds_f0_vc, figure above). The paper reaches 2.3 MHz at most; here the slow corner at 1.62 V reaches 1.43 MHz
+  at 1.4 V (reach bench, closing run 1 of issue 13), short of the 2 MHz stretch goal.
 - **The five-corner tuning window.** The paper tunes one chip at room temperature. Here V_C for 1 MHz lies
-  at 0.61 V (ff_cold) to 1.155 V (ss_hot) (tune bench, closing run 3 of issue 6), inside 0.5..1.3 V, so that
+  at 0.592 V (ff_cold) to 1.111 V (ss_hot) (tune bench, closing run 1 of issue 13), inside 0.5..1.3 V, so that
   the crossings and the extracted capacitance keep 0.1 V from each end of the 0.4..1.4 V window.
+- **The extraction's count over the MIM top plate.** Magic's extraction keeps the MIM layer on its own plane,
+  so metal4 over a cap_mim_m3_1 top plate is counted as wiring on top of the MIM model's own value. The
+  generator's top-plate contact covers most of the plate with metal4 (about 10.48 pF a side extracted against
+  10.03 in the model); the drawn integrator uses a 1 um contact strip instead, which leaves about 60 fF a side
+  (10.09 pF). With the capacitors at their model value the V_C for 1 MHz at ff_cold is 0.590 V (tune bench
+  on the schematic integrator, in the working tree of 17e0070), inside 0.5..1.3 V.

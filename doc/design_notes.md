@@ -355,7 +355,7 @@ corner named, from the block benches (benches/blocks/) or the biquad benches (be
    drawn as a 1 um strip (the generator's ccov 4); 397 um^2 of metal4 remain over the plates, 60 and 67 fF, so
    about 10.09 pF a side. f0 at a given V_C rose about 3.9 %, and the published point moved to vc_nom 0.7910 V
    and vp_nom 0.8274 V (tune and qtune at tt). With the capacitors at their model value (the schematic
-   integrator with the extracted wiring), tune at ff_cold finds V_C = 0.590 V (f0 error 0.0015 %).
+   integrator with the extracted wiring), tune at ff_cold finds V_C = 0.590 V (f0 error 0.001 %, with MP at W 24).
 5. **The slot search in the layout script.** The routing is now an explicit table of each row's tracks and each
    net's spine, with whole-word names; a row whose nets differ from the table stops the build. A Tcl error in
    the script used to leave the previous GDS in place, and make passed; the Makefile now removes it first.
