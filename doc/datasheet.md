@@ -71,38 +71,38 @@ from transistors with the extracted integrator, from the schematic integrator (t
 specification sets them) or from the extracted integrator alone.
 
 <!-- characteristics: begin -->
-Run: closing run 1 of issue 7 (.ci/run in a fresh clone of 8298d17). min and max are over the corners (or mismatch samples) that each row runs at; typ is tt.
+Run: closing run 1 of issue 13 (signoff run of both configurations in the working tree of 760e15c). min and max are over the corners (or mismatch samples) that each row runs at; typ is tt.
 
 | parameter | row | limit | min | typ | max | at | source |
 |---|---|---|---|---|---|---|---|
-| f0 error from 1 MHz at the best V_C in 0.4..1.4 V (extracted integrator once drawn) | f0_tune_err | ≤ 1 % | 0 | 0 | 0.0073 | tt, ss_cold, ss_hot, ff_cold, ff_hot | transistors, extracted integ |
-| the V_C that puts f0 within 1% of 1 MHz lies in 0.4..1.4 V | f0_tune_vc | 0.4..1.4 V | 0.61 | 0.8179 | 1.155 | tt, ss_cold, ss_hot, ff_cold, ff_hot | transistors, extracted integ |
+| f0 error from 1 MHz at the best V_C in 0.4..1.4 V (extracted integrator once drawn) | f0_tune_err | ≤ 1 % | 0 | 0 | 0.006 | tt, ss_cold, ss_hot, ff_cold, ff_hot | transistors, extracted integ |
+| the V_C that puts f0 within 1% of 1 MHz lies in 0.4..1.4 V | f0_tune_vc | 0.4..1.4 V | 0.5922 | 0.791 | 1.111 | tt, ss_cold, ss_hot, ff_cold, ff_hot | transistors, extracted integ |
 | V_P sets Q to 5, V_C fixed | q_set_5 | 4.9..5.1 | 5 | 5 | 5 | tt | transistors, extracted integ |
 | V_P sets Q to 10, V_C fixed | q_set_10 | 9.8..10.2 | 10 | 10 | 10 | tt | transistors, extracted integ |
 | V_P sets Q to 20, V_C fixed | q_set_20 | 19.6..20.4 | 20 | 20 | 20 | tt | transistors, extracted integ |
-| largest f0 move among the Q = 5, 10 and 20 settings | q_f0_shift | ≤ 2 % | 0.2801 | 0.2801 | 0.2801 | tt | transistors, extracted integ |
-| THD at 300 mVpp differential bandpass output, 1 MHz, Q of 10 (extracted integrator once drawn) | thd_bp | ≤ 1 % | 0.08178 | 0.08178 | 0.1341 | tt, ss_cold, ss_hot, ff_cold, ff_hot | transistors, extracted integ |
-| bandpass output swing at which THD is taken | thd_swing | ≥ 300 mVpp | 304.1 | 308 | 310.4 | tt, ss_cold, ss_hot, ff_cold, ff_hot | transistors, extracted integ |
-| differential bandpass output noise, 10 kHz to 10 MHz, from .noise | noise_out | ≤ 400 uVrms | 336.5 | 336.5 | 336.5 | tt | transistors, extracted integ |
-| Q with V_P at its typical setting for Q = 10, every mismatch sample | mc_q | 8..12.5 | 8.161 |  | 9.355 | ss_cold, 30 samples | transistors, schematic integ |
-| untrimmed differential output offset, worse of bandpass and lowpass, every mismatch sample | mc_offset | ≤ 25 mV | 2.111 |  | 23.07 | ss_cold, 30 samples | transistors, schematic integ |
-| phase margin of the worst common-mode loop, at V_P = 0, the typical Q = 10 setting and vdd | cm_pm | ≥ 55 deg | 60.28 | 65.13 | 76.34 | tt, ss_cold, ss_hot, ff_cold, ff_hot | transistors, extracted integ |
+| largest f0 move among the Q = 5, 10 and 20 settings | q_f0_shift | ≤ 2 % | 0.2478 | 0.2478 | 0.2478 | tt | transistors, extracted integ |
+| THD at 300 mVpp differential bandpass output, 1 MHz, Q of 10 (extracted integrator once drawn) | thd_bp | ≤ 1 % | 0.08001 | 0.09125 | 0.1353 | tt, ss_cold, ss_hot, ff_cold, ff_hot | transistors, extracted integ |
+| bandpass output swing at which THD is taken | thd_swing | ≥ 300 mVpp | 301.4 | 307.3 | 309.9 | tt, ss_cold, ss_hot, ff_cold, ff_hot | transistors, extracted integ |
+| differential bandpass output noise, 10 kHz to 10 MHz, from .noise | noise_out | ≤ 400 uVrms | 341.5 | 341.5 | 341.5 | tt | transistors, extracted integ |
+| Q with V_P at its typical setting for Q = 10, every mismatch sample | mc_q | 8..12.5 | 8.067 |  | 9.232 | ss_cold, 30 samples | transistors, schematic integ |
+| untrimmed differential output offset, worse of bandpass and lowpass, every mismatch sample | mc_offset | ≤ 25 mV | 2.123 |  | 23.06 | ss_cold, 30 samples | transistors, schematic integ |
+| phase margin of the worst common-mode loop, at V_P = 0, the typical Q = 10 setting and vdd | cm_pm | ≥ 55 deg | 59.52 | 64.82 | 76.47 | tt, ss_cold, ss_hot, ff_cold, ff_hot | transistors, extracted integ |
 | phase margin of the V_C-to-current converter's loop, worst of V_C = 0.4 V, the published V_C and 1.4 V | bias_pm | ≥ 60 deg | 85.72 | 86.51 | 87.17 | tt, ss_cold, ss_hot, ff_cold, ff_hot | transistors, extracted integ |
-| supply current at the operating point, reference current included, from a transient | supply_current | ≤ 330 uA | 305 | 305 | 305 | tt | transistors, extracted integ |
+| supply current at the operating point, reference current included, from a transient | supply_current | ≤ 330 uA | 293.1 | 293.1 | 293.1 | tt | transistors, extracted integ |
 | f0 of the whole circuit at the published V_C and V_P, from its transient ringing | function_nominal_f0 | 0.99..1.01 MHz | 0.9999 | 0.9999 | 0.9999 | tt | transistors, extracted integ |
-| Q of the whole circuit at the published V_C and V_P, from its transient ringing | function_nominal_q | 9..11 | 10.01 | 10.01 | 10.01 | tt | transistors, extracted integ |
+| Q of the whole circuit at the published V_C and V_P, from its transient ringing | function_nominal_q | 9..11 | 10.02 | 10.02 | 10.02 | tt | transistors, extracted integ |
 | f0 of the whole circuit tuned at its corner, from its transient ringing | function_tuned_f0 | 0.99..1.01 MHz | 0.9996 | 0.9999 | 1.001 | tt, ss_cold, ss_hot, ff_cold, ff_hot | transistors, extracted integ |
-| Q of the whole circuit tuned at its corner, from its transient ringing | function_tuned_q | 9..11 | 9.996 | 10.01 | 10.03 | tt, ss_cold, ss_hot, ff_cold, ff_hot | transistors, extracted integ |
-| model against transistors on f0, worst of V_C = 0.5, 0.9 and 1.3 V | model_f0 | ≤ 2 % | 0.1739 | 0.2715 | 1.277 | tt, ss_cold, ss_hot, ff_cold, ff_hot | model against transistors (extracted integ) |
-| f0 at V_C = 1.4 V, 1.62 V and the slow corner | f0_reach_2mhz (stretch) | ≥ 2 MHz | 1.393 |  | 1.393 | ss_cold | transistors, extracted integ |
-| dynamic range at 1% THD, on the model | dynamic_range (stretch) | ≥ 60 dB | 53.5 | 56.93 | 64.81 | tt, ss_cold, ss_hot, ff_cold, ff_hot | model against transistors (extracted integ) |
-| model against transistors on Q, worst of V_C = 0.5, 0.9 and 1.3 V at the V_P for Q = 5, 10 and 20 | model_q | ≤ 5 % | 2.029 | 2.029 | 2.029 | tt | model against transistors (extracted integ) |
-| largest Q with V_P at the supply, at V_C = 0.4 V, the tuned V_C and 1.4 V: far from oscillation | q_vpmax | ≤ 40 | 24.23 | 27.14 | 29.36 | tt, ss_cold, ss_hot, ff_cold, ff_hot | transistors, extracted integ |
-| third-order intermodulation of two tones at f0 - 20 kHz and f0 + 20 kHz, 300 mVpp envelope at BP: Q must not follow the envelope | im3 | ≤ -40 dBc | -38.33 | -38.33 | -29.68 | tt, ss_cold, ss_hot, ff_cold, ff_hot | transistors, extracted integ |
-| the V_C for 1 MHz keeps 0.1 V from each end of the tuning window, for the crossings and the extracted capacitance | tune_vc_margin | 0.5..1.3 V | 0.61 | 0.8179 | 1.155 | tt, ss_cold, ss_hot, ff_cold, ff_hot | transistors, extracted integ |
-| V_P driven to the supply and let go: the pull-down inside takes it low and the filter settles at the low Q of R_par | vp_released_q | ≤ 3 | 1.251 | 1.573 | 1.999 | tt, ss_cold, ss_hot, ff_cold, ff_hot | transistors, extracted integ |
-| LP settles to +1 times the input step: the signs of gm1 and gm3 are right | nominal_lp_gain | 0.95..1.05 | 0.9981 | 0.9981 | 0.9981 | tt | transistors, extracted integ |
-| THD of one integrator's differential output, 300 mVpp at 1 MHz, with I0 set for unity gain at 1 MHz and V_P at the Q = 10 setting | integ_thd | ≤ 1 % | 0.05242 | 0.1132 | 0.1595 | tt, ss_cold, ss_hot, ff_cold, ff_hot | extracted integ alone |
+| Q of the whole circuit tuned at its corner, from its transient ringing | function_tuned_q | 9..11 | 9.999 | 10.02 | 10.04 | tt, ss_cold, ss_hot, ff_cold, ff_hot | transistors, extracted integ |
+| model against transistors on f0, worst of V_C = 0.5, 0.9 and 1.3 V | model_f0 | ≤ 2 % | 0.1072 | 0.2139 | 0.9182 | tt, ss_cold, ss_hot, ff_cold, ff_hot | model against transistors (extracted integ) |
+| f0 at V_C = 1.4 V, 1.62 V and the slow corner | f0_reach_2mhz (stretch) | ≥ 2 MHz | 1.435 |  | 1.435 | ss_cold | transistors, extracted integ |
+| dynamic range at 1% THD, on the model | dynamic_range (stretch) | ≥ 60 dB | 55.93 | 58.46 | 64.6 | tt, ss_cold, ss_hot, ff_cold, ff_hot | model against transistors (extracted integ) |
+| model against transistors on Q, worst of V_C = 0.5, 0.9 and 1.3 V at the V_P for Q = 5, 10 and 20 | model_q | ≤ 5 % | 1.079 | 1.079 | 1.079 | tt | model against transistors (extracted integ) |
+| largest Q with V_P at the supply, at V_C = 0.4 V, the tuned V_C and 1.4 V: far from oscillation | q_vpmax | ≤ 40 | 25.69 | 28.59 | 30.79 | tt, ss_cold, ss_hot, ff_cold, ff_hot | transistors, extracted integ |
+| third-order intermodulation of two tones at f0 - 20 kHz and f0 + 20 kHz, 300 mVpp envelope at BP: Q must not follow the envelope | im3 | ≤ -40 dBc | -36.95 | -36.42 | -31.31 | tt, ss_cold, ss_hot, ff_cold, ff_hot | transistors, extracted integ |
+| the V_C for 1 MHz keeps 0.1 V from each end of the tuning window, for the crossings and the extracted capacitance | tune_vc_margin | 0.5..1.3 V | 0.5922 | 0.791 | 1.111 | tt, ss_cold, ss_hot, ff_cold, ff_hot | transistors, extracted integ |
+| V_P driven to the supply and let go: the pull-down inside takes it low and the filter settles at the low Q of R_par | vp_released_q | ≤ 3 | 1.298 | 1.635 | 2.1 | tt, ss_cold, ss_hot, ff_cold, ff_hot | transistors, extracted integ |
+| LP settles to +1 times the input step: the signs of gm1 and gm3 are right | nominal_lp_gain | 0.95..1.05 | 0.9977 | 0.9977 | 0.9977 | tt | transistors, extracted integ |
+| THD of one integrator's differential output, 300 mVpp at 1 MHz, with I0 set for unity gain at 1 MHz and V_P at the Q = 10 setting | integ_thd | ≤ 1 % | 0.06336 | 0.1209 | 0.1693 | tt, ss_cold, ss_hot, ff_cold, ff_hot | extracted integ alone |
 
 <!-- characteristics: end -->
 
@@ -110,8 +110,10 @@ Run: closing run 1 of issue 7 (.ci/run in a fresh clone of 8298d17). min and max
 
 Each figure is made by a committed script from a named run, printed under it with its source. `make
 datasheet` remakes the transistor ones with tools/datasheet_plots.py, from `signoff sim` runs of the ds_
-benches and the noise bench: datasheet run 1 of issue 7, on the circuit of d9ee94d, which this issue left
-unchanged. `make records-model RUN='...'` remakes the model ones with tools/records_plots.py.
+benches and the noise bench: datasheet run 1 of issue 13, on the circuit of closing run 1 of issue 13 (the
+working tree of 5dd6d99). The THD and IM3 figures are older: their model sweeps and transistor points are
+records run 2 of issue 7 and records run 1 on d9ee94d, on the circuit before issue 13 (MP at W 29, the
+integrator before its redraw), and were not made again. `make records-model RUN='...'` remakes the model ones with tools/records_plots.py.
 
 ![BP and LP magnitude at Q = 5, 10 and 20](fig_response.png)
 
@@ -195,7 +197,7 @@ Against "A 1-MHz voltage-controlled continuous-time bandpass/lowpass filter usin
   n-well with its p-well on vss, which keeps substrate noise off the integrating node; the substrate is a
   separate pin inside the cells so that LVS tells the two apart.
 - **R_par.** The paper has no element across MP. Here a 5 kΩ poly resistor across each MP keeps the
-  capacitors in the loop when V_P is low or open, so the filter starts and settles at a low Q (about 1.5)
+  capacitors in the loop when V_P is low or open, so the filter starts and settles at a low Q (1.59 at tt, qtune bench, closing run 1 of issue 13)
   instead of losing its integrators; an open vp is pulled to 0 V inside.
 - **Q̂ = 20 and a net lead.** The paper makes Q̂ = 10 and compensates the OTA's lag exactly (C r_d = τ, eq.
   6). Here gm3 is G/20 and MP leads by more than the OTA lags, so V_P moves Q both ways about 10: 5 to 20 at
@@ -205,8 +207,8 @@ Against "A 1-MHz voltage-controlled continuous-time bandpass/lowpass filter usin
   window (30.8 at worst, tune bench, closing run 1 of issue 13).
 - **The V_C-to-current transfer.** The paper's g_mo is linear in V_C (eq. 4). Here I0 = (V_C − V_0)/R with
   V_0 about 0.32 V from a ratio of like resistors times an nfet diode voltage, so that V_0 does not move with
-  the poly corner, and G, and f0, rise with V_C from 0.28 MHz at 0.4 V to 1.55 MHz at 1.4 V at tt (bench
-  ds_f0_vc, figure above). The paper reaches 2.3 MHz at most; here the slow corner at 1.62 V reaches 1.43 MHz
+  the poly corner, and G, and f0, rise with V_C from 0.29 MHz at 0.4 V to 1.60 MHz at 1.4 V at tt (bench
+  ds_f0_vc, datasheet run 1 of issue 13, figure above). The paper reaches 2.3 MHz at most; here the slow corner at 1.62 V reaches 1.43 MHz
   at 1.4 V (reach bench, closing run 1 of issue 13), short of the 2 MHz stretch goal.
 - **The five-corner tuning window.** The paper tunes one chip at room temperature. Here V_C for 1 MHz lies
   at 0.592 V (ff_cold) to 1.111 V (ss_hot) (tune bench, closing run 1 of issue 13), inside 0.5..1.3 V, so that
