@@ -103,7 +103,7 @@ everything that failed is on the pending list (signoff/pending), which is not a 
 |---|---|
 | cells/ | the xschem leaves, each device's size with its reason beside it |
 | spice/ | integ.spice, biquad.spice and params.spice (the published V_C and V_P) |
-| layout/ | integ.tcl, the Magic script that draws the integrator |
+| layout/ | integ.tcl, the Magic script that draws the integrator; dummies.spice, the drawn dummies that are not shorted, which the LVS netlist adds to the ota |
 | benches/ | one plain ngspice deck per bench; lib/ the fixture and control snippets; blocks/ the leaves' own benches; model/ the model bench's block and whole-circuit decks; ds_ the datasheet's curves |
 | model/ | biquad_rnm.sv, the real-number model; run_rnm.sv, the model bench's driver; tb_biquad_rnm.sv, its self-checking testbench |
 | tools/ | post scripts and measurements (ring-down, THD, IM3, noise, offset), the model bench, the records, the README's and datasheet's tables and figures |
