@@ -393,7 +393,13 @@ corner named, from the block benches (benches/blocks/) or the biquad benches (be
    overdrive). Fix: MP at W 24 (from 29), so that the same lead needs more overdrive: Q = 10 at V_P = 0.8795 V,
    Q = 20 at 1.649 V, Q at vdd 20.97 (qtune at tt); mc_q then reads 8.07 at its worst sample, a thin margin
    over 8, and q_vpmax 25.7..30.8.
-3. **cm_pm at ff_cold reads 59.5 degrees,** against the 60 designed and 60.3 of the closing pass, after the
+3. **The extracted mismatch run** (a scratch copy of the mc deck on `biquad`, the extracted integrator, run
+   with `signoff sim` at ss_cold over the same 30 fixed seeds, not committed): Q 8.20..9.64 at the published
+   V_P, and the offset up to 31.0 mV at BP (spread 10.4 mV) and 20.4 mV at LP (9.5 mV). The extracted
+   integrator's devices draw their own mismatch, so its samples are not the schematic's; it shows the same
+   spread, which over 30 samples passes 25 mV. The rows stay on the schematic integrator, as the
+   specification sets them.
+4. **cm_pm at ff_cold reads 59.5 degrees,** against the 60 designed and 60.3 of the closing pass, after the
    redraw and MP's resize; which of the two moved it was not run apart. It meets the row's 55; the cmfb's dx
    node was not sped up in this pass.
 

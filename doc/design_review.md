@@ -54,7 +54,7 @@ notes, fourth pass.
 | S3 | the input pair had no end dummies and d1 owned both outer drain stripes; differential nets differed by up to 14 % | medium | two mirrored actives with end dummies, d1 and d2 two stripes each; every listed pair within 0.5 % in wiring (on1/on2, xp/xn, spa/spb, d1/d2, outp/outn, inp/inn, mp/mn) | LVS of the drawn integrator (the dummies listed in layout/dummies.spice); the extraction's table in the design notes |
 | S4 | drawn fingers differed from the schematic's (squarer pairs 1 against 2 um, cmfb mirror 0.5 against 1 um) | medium | every device drawn in the schematic's finger width and count; M1 and M2 stated as two fingers | LVS (total W and L); the finger table in the design notes, read from the extracted netlist |
 | S5 | metal4 over the MIM top plate counted on top of the MIM model, about 10.48 pF a side | medium | the top-plate contact drawn as a 1 um strip: about 10.09 pF a side; published point found again (vc_nom 0.7910 V, vp_nom 0.8795 V) | tune at ff_cold on the schematic integrator, capacitors at their model value: V_C = 0.590 V |
-| S6 | no wire loads on cmfb, sf and integ_sch; the ota's d1/d2 at 15 fF | medium | the ota's, cmfb's and integ_sch's nets at the redrawn integrator's extracted wiring, the follower's estimated; d1 and d2 carry 30 fF of wiring (the review's 73..77 fF counted more than the extraction's wiring) | mc at ss_cold (mc_q 8.07, mc_offset 23.06 mV); an extracted mc is not recorded |
+| S6 | no wire loads on cmfb, sf and integ_sch; the ota's d1/d2 at 15 fF | medium | the ota's, cmfb's and integ_sch's nets at the redrawn integrator's extracted wiring, the follower's estimated; d1 and d2 carry 30 fF of wiring (the review's 73..77 fF counted more than the extraction's wiring) | mc at ss_cold (mc_q 8.07, mc_offset 23.06 mV); an extracted mc recorded in the design notes (Q 8.20..9.64, offset up to 31.0 mV) |
 | S7 | an ideal amplifier copied vcm onto gm_i's input common mode | medium | the input sources hang from the vcm port through their 1 kOhm resistors | every whole-circuit bench |
 | S8 | the two-tone envelope read 298.7 mVpp at ss_cold | low | envelope.inc rescales until the envelope lies in 300.5..303 mVpp, at most 5 passes, and writes no record otherwise | im3 at five corners; tests/test_measure.py on a known two-tone circuit |
 | S9 | worst picks inside the decks untested in both orders | low | not done: pm.inc's first and last crossing, the minimum over runs in cmloop and biasloop and the largest Q in tune still have no test in both orders; tests/test_measure.py tests the post scripts' worst-of pick and a loop with one crossing only | open |
