@@ -403,6 +403,14 @@ corner named, from the block benches (benches/blocks/) or the biquad benches (be
    redraw and MP's resize; which of the two moved it was not run apart. It meets the row's 55; the cmfb's dx
    node was not sped up in this pass.
 
+### CI time (`.ci/run` in fresh clones with an empty HOME, pinned with taskset)
+
+1. **Three stops landed nothing, and a two-core machine was the suspect.** The unlanded tree (81a3eee) on two
+   cores took 3573 s and 115 processor minutes, inside CI's 120 minutes, so the two-core time was not what
+   stopped them. The tree of this pass took 2933 s and 94.7 processor minutes on two cores (555e09e) and
+   1050 s and 95.0 processor minutes on six (9c42e13), both with the same figures as closing run 1 of issue
+   13; a six-core run beside other simulations read 101 processor minutes.
+
 ### im3, thd and cmloop (`signoff sim signoff/biquad.toml BENCH --corner C` at tt, ss_cold and ff_cold)
 
 1. **The two-tone envelope was not held to 300 mVpp.** Cause: im3 scaled its tones once, by the swing of a

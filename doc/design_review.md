@@ -61,7 +61,7 @@ notes, fourth pass.
 | S10 | the integrator's own bench ran on ideal sinks, unloaded, from a plain operating point | medium | the bias cell, an ota and a follower pair as load, the pseudo-transient operating point, the bench's own DC servo | integ_thd at five corners (signoff/integ.toml) |
 | S11 | the layout script held a small router with short names | low | an explicit table of each row's tracks and each net's spine, whole-word names, constants explained | the layout picture; LVS and DRC |
 | S12 | comments and documents that no longer matched | low | bias M30's comment, the cmfb's and ota's wiring notes, benches.md's integ bench, the pending entries, each from a run | reading |
-| S13 | CI near its 30 minutes before the model bench | medium | not met: im3's envelope and thd's shorter first pass were the only changes kept; a shared operating point for cmloop does not hold in ngspice (design notes, fourth pass); `.ci/run` takes about 28 minutes on 8 cores and about 115 processor minutes, about 60 minutes on 2 cores | CI time in the closing note |
+| S13 | CI near its 30 minutes before the model bench | medium | with the model bench in: `.ci/run` in a fresh clone with an empty HOME took 1050 s and 95.0 processor minutes on six cores (9c42e13) and 2933 s and 94.7 processor minutes on two cores (555e09e); a six-core run beside other simulations read 101 processor minutes. Kept: im3's envelope and thd's shorter first pass; a shared operating point for cmloop does not hold in ngspice (design notes, fourth pass) | CI time in the closing note |
 
 ## Crossings
 
