@@ -406,9 +406,9 @@ corner named, from the block benches (benches/blocks/) or the biquad benches (be
 ### CI time (`.ci/run` in fresh clones with an empty HOME, pinned with taskset)
 
 1. **CI on a two-core machine must finish inside 120 minutes.** The tree before this pass (81a3eee) took
-   3573 s and 115 processor minutes on two cores. The tree of this pass took 2933 s and 94.7 processor minutes on two cores (555e09e) and
-   1050 s and 95.0 processor minutes on six (9c42e13), both with the same figures as closing run 1 of issue
-   13; a six-core run beside other simulations read 101 processor minutes.
+   3573 s and 115 processor minutes on two cores. The tree of this pass took 2933 s and 94.7 processor
+   minutes on two cores (555e09e) and 1050 s and 95.0 processor minutes on six (9c42e13), both with the same
+   figures as closing run 1 of issue 13; a six-core run beside other simulations read 101 processor minutes.
 
 ### im3, thd and cmloop (`signoff sim signoff/biquad.toml BENCH --corner C` at tt, ss_cold and ff_cold)
 
