@@ -255,7 +255,7 @@ C {lab_pin.sym} 700 2070 0 1 {name=l344 sig_type=std_logic lab=vss}
 C {capa.sym} 800 2040 0 0 {name=CW9 m=1 value=5f footprint=1206 device="wire estimate" lvs_ignore=open}
 C {lab_pin.sym} 800 2010 0 1 {name=l345 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 800 2070 0 1 {name=l346 sig_type=std_logic lab=vss}
-T {CW1..CW15: wiring of each net as extracted from the drawn integrator (its wiring capacitance, junctions and gates excluded); dropped from the LVS netlist (lvs_ignore)} -100 2100 0 0 0.2 0.2 {}
+T {CW1..CW15: each net's wiring in the drawn integrator's extraction, junctions and gates left to the device models; dropped from the LVS netlist (lvs_ignore)} -100 2100 0 0 0.2 0.2 {}
 C {capa.sym} 900 2040 0 0 {name=CW10 m=1 value=25f footprint=1206 device="wire estimate" lvs_ignore=open}
 C {lab_pin.sym} 900 2010 0 1 {name=l347 sig_type=std_logic lab=on1}
 C {lab_pin.sym} 900 2070 0 1 {name=l348 sig_type=std_logic lab=vss}

@@ -37,6 +37,8 @@ vpo4 vpo4 0 dc 0.9
 
 .control
 set num_threads=1
+* the bias cell's v_c loop settles by the same pseudo-transient as every other bench
+.include ../lib/optran.inc
 op
 let m_vpr1 = v(vpr1)
 let m_vpr4 = v(vpr4)
