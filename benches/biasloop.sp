@@ -9,9 +9,9 @@ vip inp_s icm dc {vi_cm}
 vin inn_s icm dc {vi_cm}
 .control
 set num_threads=1
-set s_pm = 1000
-set s_ugf = 0
 alterparam vc_ac = 1
+set s_pmn = -1
+.include lib/pick_min_pm.inc
 foreach s_vcx 0.4 vc_nom 1.4
   alterparam vc_set = $s_vcx
   reset
@@ -20,10 +20,7 @@ foreach s_vcx 0.4 vc_nom 1.4
   let m_hcl = v(xdut.xcore.xbias.vs) / v(xdut.xcore.xbias.vdiv)
   let m_t = m_hcl / (1 - m_hcl)
   .include lib/pm.inc
-  if m_pm < $s_pm
-    set s_pm = "$&m_pm"
-    set s_ugf = "$&m_ugf"
-  end
+  .include lib/pick_min_pm.inc
 end
 let m_ugfm = $s_ugf / 1e6
 echo "pm_deg = $s_pm"

@@ -12,37 +12,34 @@ ilg2 0 vpoc2 dc 0 ac {lgi2}
 set num_threads=1
 .include lib/optran.inc
 .include lib/supply.inc
-set s_pm = 1000
-set s_ugf = 0
-set s_pm1 = 1000
-set s_pm2 = 1000
-foreach s_vcx 0.4 vc_nom 1.4
-  foreach s_vpx 0 vp_nom $s_vdd
-    alterparam vc_set = $s_vcx
-    alterparam vp_set = $s_vpx
-    foreach s_loop 1 2
-      set s_lgv = vlg$s_loop
-      set s_lgx = vpoc$s_loop
-      set s_lgy = vpo$s_loop
-      set s_lgpv = lgv$s_loop
-      set s_lgpi = lgi$s_loop
+* the smallest margin of each loop over v_c and v_p, then of both
+foreach s_loop 1 2
+  set s_lgv = vlg$s_loop
+  set s_lgx = vpoc$s_loop
+  set s_lgy = vpo$s_loop
+  set s_lgpv = lgv$s_loop
+  set s_lgpi = lgi$s_loop
+  set s_pmn = -1
+  .include lib/pick_min_pm.inc
+  foreach s_vcx 0.4 vc_nom 1.4
+    foreach s_vpx 0 vp_nom $s_vdd
+      alterparam vc_set = $s_vcx
+      alterparam vp_set = $s_vpx
       .include lib/loopgain.inc
-      if $s_loop = 1
-        if m_pm < $s_pm1
-          set s_pm1 = "$&m_pm"
-        end
-      else
-        if m_pm < $s_pm2
-          set s_pm2 = "$&m_pm"
-        end
-      end
-      if m_pm < $s_pm
-        set s_pm = "$&m_pm"
-        set s_ugf = "$&m_ugf"
-      end
+      .include lib/pick_min_pm.inc
     end
   end
+  set s_pm$s_loop = "$s_pm"
+  set s_ugf$s_loop = "$s_ugf"
 end
+set s_pmn = -1
+.include lib/pick_min_pm.inc
+let m_pm = $s_pm1
+let m_ugf = $s_ugf1
+.include lib/pick_min_pm.inc
+let m_pm = $s_pm2
+let m_ugf = $s_ugf2
+.include lib/pick_min_pm.inc
 let m_ugfm = $s_ugf / 1e6
 echo "pm_int1_deg = $s_pm1"
 echo "pm_int2_deg = $s_pm2"

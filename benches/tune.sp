@@ -28,9 +28,9 @@ set s_hi = 1.4
 .include lib/search_f0.inc
 .include lib/vc_window.inc
 * largest q at v_p = vdd, v_c at both ends and tuned
-* a missing peak counts as q = 1000
 alterparam vp_set = $s_vdd
-set s_q = 0
+set s_qn = -1
+.include lib/pick_max_q.inc
 foreach s_v 0.4 $s_vc 1.4
   alterparam vc_set = $s_v
   reset
@@ -38,12 +38,7 @@ foreach s_v 0.4 $s_vc 1.4
   ac dec 1000 100k 10meg
   let m_h = v(bpp) - v(bpn)
   .include lib/ac_f0q.inc
-  if m_q < 0
-    let m_q = 1000
-  end
-  if m_q > $s_q
-    set s_q = "$&m_q"
-  end
+  .include lib/pick_max_q.inc
 end
 let m_flo = $s_flo / 1e6
 let m_fhi = $s_fhi / 1e6

@@ -12,6 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 import measure  # noqa: E402
 import post  # noqa: E402
+import results  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 
@@ -140,7 +141,17 @@ def run_post(kind, folder):
 
 
 def figures(text):
-    return {m[1]: float(m[2]) for m in re.finditer(r"(?m)^(\w+) = (\S+)$", text)}
+    """Every "name = number" line; a value that is not a finite number, or a name printed twice, fails."""
+    found = {}
+    for name, value in re.findall(r"(?m)^(\w+) =(.*)$", text):
+        try:
+            number = float(value)
+        except ValueError:
+            pytest.fail(f"{name}: unparsed value {value!r}")
+        if not math.isfinite(number) or name in found:
+            pytest.fail(f"{name}: {value!r} is not a finite number, or printed twice")
+        found[name] = number
+    return found
 
 
 def test_post_ring_known_answer_and_lp_sign(tmp_path):
@@ -283,14 +294,17 @@ def test_post_im3_known_and_garbled(tmp_path):
 
 # the ngspice control snippets, on ideal circuits with known answers
 
-def ngspice(case, folder):
+def ngspice(case, folder, may_fail=()):
+    """Runs a case deck; any error, on either stream, fails, except a failed measure named in may_fail."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed: the snippets cannot be tested")
     text = (CASES / case).read_text().replace("../../benches/lib/", str(ROOT / "benches" / "lib") + "/")
     (folder / case).write_text(text)
     done = subprocess.run(["ngspice", "-b", case], cwd=folder, capture_output=True, text=True, timeout=120)
-    assert done.returncode == 0, done.stdout[-2000:]
-    assert not re.search(r"(?m)^Error", done.stdout), done.stdout[-2000:]
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    errors = [line for line in (done.stdout + "\n" + done.stderr).splitlines() if line.startswith("Error")
+              and not ((m := re.match(r"Error: measure\s+(\w+)\s", line)) and m[1] in may_fail)]
+    assert not errors, errors
     return figures(done.stdout)
 
 
@@ -326,6 +340,88 @@ def test_loopgain_wrong_sign_fails(tmp_path):
     # the same magnitude as the known loop, so the crossing exists; only the sign is wrong
     assert got["ugf_hz"] == pytest.approx(0.9576e6, rel=1e-2)
     assert got["pm_deg"] == -1000
+
+
+def test_pm_takes_the_worse_of_two_crossings_in_either_order(tmp_path):
+    got = ngspice("pm_two_crossings.sp", tmp_path)
+    # the last crossing worse: 54.98 degrees at 6.5009 MHz, not 127.01 at 114.42 kHz
+    assert got["last_ugf1"] == pytest.approx(114.42e3, rel=2e-3)
+    assert got["last_ugf"] == pytest.approx(6.5009e6, rel=2e-3)
+    assert got["last_pm"] == pytest.approx(54.98, abs=0.2)
+    # the first crossing worse: 59.51 degrees at 109.89 kHz, not 101.49 at 14.264 MHz
+    assert got["first_ugf1"] == pytest.approx(109.89e3, rel=2e-3)
+    assert got["first_ugf"] == pytest.approx(14.264e6, rel=2e-3)
+    assert got["first_pm"] == pytest.approx(59.51, abs=0.2)
+
+
+def test_pm_without_a_falling_crossing_leaves_the_sentinel(tmp_path):
+    got = ngspice("pm_no_crossing.sp", tmp_path, may_fail=("m_ugf", "m_ugf1"))
+    for case in ("below", "above"):
+        assert got[f"{case}_pm"] == -1000
+        assert got[f"{case}_ugf"] == -1
+    # the failed measures are errors unless the bench lets them fail, as cmloop and biasloop do
+    with pytest.raises(AssertionError):
+        ngspice("pm_no_crossing.sp", tmp_path)
+
+
+def test_pick_min_pm_in_any_order_with_its_ugf(tmp_path):
+    got = ngspice("pick_min_pm.sp", tmp_path)
+    for case, ugf in (("first", 1e6), ("last", 3e6), ("middle", 2e6)):
+        assert got[f"{case}_pm"] == 40
+        assert got[f"{case}_ugf"] == ugf
+        assert got[f"{case}_runs"] == 3
+    # of equal margins the first stays, with its ugf
+    assert (got["equal_pm"], got["equal_ugf"]) == (40, 1e6)
+    # a loop with no crossing among real ones, either side
+    assert (got["nocross_first_pm"], got["nocross_first_ugf"]) == (-1000, -1)
+    assert (got["nocross_last_pm"], got["nocross_last_ugf"]) == (-1000, 5e6)
+
+
+def test_pick_min_pm_of_each_loop_then_of_both(tmp_path):
+    # as cmloop: each loop's series, then a series of the two; the smaller in loop 1, then in loop 2
+    got = ngspice("pick_min_pm.sp", tmp_path)
+    assert (got["loops_one_pm1"], got["loops_one_pm2"]) == (62, 70)
+    assert (got["loops_one_pm"], got["loops_one_ugf"]) == (62, 2e6)
+    assert (got["loops_two_pm1"], got["loops_two_pm2"]) == (75, 64)
+    assert (got["loops_two_pm"], got["loops_two_ugf"]) == (64, 4e6)
+
+
+def test_pick_max_q_in_any_order_and_a_missing_peak(tmp_path):
+    got = ngspice("pick_max_q.sp", tmp_path)
+    for case in ("first", "last", "middle"):
+        assert got[f"{case}_q"] == 28.6
+        assert got[f"{case}_runs"] == 3
+    for case in ("missing_first", "missing_last"):
+        assert got[f"{case}_q"] == 1000
+        assert got[f"{case}_runs"] == 3
+
+
+def test_picks_fed_no_run_or_a_bad_run_leave_their_sentinels(tmp_path):
+    got = ngspice("pick_min_pm.sp", tmp_path)
+    assert (got["none_pm"], got["none_ugf"], got["none_runs"]) == (-1000, -1, 0)
+    got = ngspice("pick_max_q.sp", tmp_path)
+    assert (got["none_q"], got["none_runs"]) == (1000, 0)
+    got = ngspice("pick_missing.sp", tmp_path)
+    for bad in ("missing", "nan"):
+        for side in ("first", "last"):
+            assert got[f"{bad}_{side}_pm"] == -1000
+            assert got[f"{bad}_{side}_q"] == 1000
+
+
+def test_the_sentinels_fail_their_rows(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    rows = {row["figure"]: row for row in results.rows_of("signoff/biquad.toml")}
+    for figure, sentinel in (("cmloop.pm_deg", -1000), ("biasloop.pm_deg", -1000), ("tune.q_vpmax", 1000)):
+        row = rows[figure]
+        assert "min" in row or "max" in row, figure
+        assert sentinel < row.get("min", -math.inf) or sentinel > row.get("max", math.inf), figure
+
+
+def test_figures_refuse_an_unparsed_line():
+    assert figures("pm_deg = 64.8154\nm_ugf1              =  3.0e+06\n") == {"pm_deg": 64.8154}
+    for text in ("pm_deg = \n", "pm_deg =\n", "pm_deg = 6x\n", "pm_deg = nan\n", "pm_deg = 1\npm_deg = 2\n"):
+        with pytest.raises(pytest.fail.Exception):
+            figures(text)
 
 
 def test_noise_of_an_rc(tmp_path):

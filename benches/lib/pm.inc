@@ -1,6 +1,8 @@
 * unity-gain frequency and phase margin of the loop gain m_t in the current ac plot
 * m_t is positive at the sweep's first point (1 hz) for negative feedback; a loop of the wrong sign, or one
 * with no crossing, leaves m_pm at -1000
+* m_ugf1 and m_ugf are the first and the last falling crossing of 0 db, m_pm the smaller margin of the two;
+* m_ugf stays the last crossing either way, and a rising crossing between them is not read
 let m_tdb = db(m_t)
 let m_tph = cph(m_t) * 180 / pi
 let m_ugf = -1
