@@ -14,14 +14,14 @@ reset
 ac dec 1000 100k 10meg
 let m_h = v(bpp) - v(bpn)
 .include lib/ac_f0q.inc
-set s_flo = "$&m_f0"
+set s_f0lo = "$&m_f0"
 alterparam vc_set = 1.4
 reset
 .include lib/optran.inc
 ac dec 1000 100k 10meg
 let m_h = v(bpp) - v(bpn)
 .include lib/ac_f0q.inc
-set s_fhi = "$&m_f0"
+set s_f0hi = "$&m_f0"
 * tune f0
 set s_lo = 0.4
 set s_hi = 1.4
@@ -40,8 +40,8 @@ foreach s_v 0.4 $s_vc 1.4
   .include lib/ac_f0q.inc
   .include lib/pick_max_q.inc
 end
-let m_flo = $s_flo / 1e6
-let m_fhi = $s_fhi / 1e6
+let m_flo = $s_f0lo / 1e6
+let m_fhi = $s_f0hi / 1e6
 echo "f0_lo_mhz = $&m_flo"
 echo "f0_hi_mhz = $&m_fhi"
 echo "vc_v = $s_vcp"

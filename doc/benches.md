@@ -5,9 +5,13 @@ Every bench is a plain ngspice deck in benches/. The whole-circuit benches insta
 runs them at the corners of signoff/biquad.limits.toml with the extracted integrator. The control snippets
 in benches/lib/ are shared: the operating point by pseudo-transient (optran.inc), the searches of V_C for
 f0 = 1 MHz and of V_P for a target Q (search_f0.inc, search_q.inc), the f0 and Q of a bandpass response
-(ac_f0q.inc), the scaling of two tones to a 300 mVpp envelope (envelope.inc), and the loop gain and phase
-margin of a broken loop (loopgain.inc, pm.inc). Each snippet has a test on an ideal circuit with a known
-answer in tests/test_measure.py.
+(ac_f0q.inc), the scaling of two tones to a 300 mVpp envelope (envelope.inc), the loop gain and phase
+margin of a broken loop (loopgain.inc, pm.inc, which takes the worse of the first and the last falling 0 dB
+crossing), the smallest margin over runs with its unity-gain frequency (pick_min_pm.inc, for cmloop and
+biasloop) and the largest Q over runs (pick_max_q.inc, for tune), the search's f0 error and V_C, the V_C set just
+outside the window where none in it fits (vc_window.inc), and the corner's supply (supply.inc). Each of the measuring snippets has a test on an ideal circuit or on given
+values with a known answer in tests/test_measure.py; the two picks and pm.inc are tested with the worst
+first, last and between, and with no run or a garbled one.
 
 ## Whole-circuit benches
 

@@ -316,6 +316,48 @@ corner named, from the block benches (benches/blocks/) or the biquad benches (be
    with MS1's room at ss_cold (-5..-14 mV, since MC's gate on sqd pins xp). Next: a vnc that tracks MO's
    V_DSsat plus MK's V_GS with a fixed margin, and a cascode bias for MC of its own, before the ceiling again.
 
+### common-mode ring, two more attempts (probe decks on the schematic integrator; im3 and thd by `signoff sim ... --schematic`)
+
+1. **The ring still passes 0.3 at ss_cold.** Probe decks as in note 1 above, now on the schematic
+   integrator with the leaves as run (scratch copies, not committed), and the ota's own operating point from
+   copies of the ota_cm deck. What sets each figure, at V_C = 0.4 and 1.4 V over the five corners: MO has
+   68..104 mV above V_DS,sat at V_C = 0.4 V and MK -93..+37 mV at 1.4 V (vnc from MFD follows the root of I0,
+   0.59 V to 1.05 V at tt), MS1 -5 mV at ss_cold, 1.4 V, and MC1 268 mV or more everywhere. The ring falls
+   with the output resistance as well as with g_cm: it is about g_cm^2 over g_cmfb and the common-mode output
+   conductance, so every change that mends a cascode raises it. Two more attempts, none kept:
+
+   - MC1 and MC2 at L 0.5, 20 units (from L 1, 10 units; the same gate area on sqd): MS1's room at ss_cold,
+     1.4 V, went from -5 to +129 mV. The ring read 0.19, 0.18, 0.04 (tt), 0.31, 0.45, 0.73 (ss_cold), 0.20,
+     0.23, 0.05 (ss_hot), 0.17, 0.15, 0.08 (ff_cold) and 0.10, 0.06, 0.005 (ff_hot), int2's loop open, V_C
+     0.4 V, published, 1.4 V. Most of the gain came from the output resistance: at tt the ota block bench read
+     R_out 15.1 against 23.5 MOhm, A0 973 against 1516, and the lag's change at 150 mV 2.93 against 2.07 mrad.
+     MC at 30 and 40 units raised it (0.79 and 0.82 at ss_cold, 1.4 V). With it, the bias
+     ceiling 0.40 V below vdd (R12 at L 200) brought the ring to at most 0.27 at every corner and V_C (0.27,
+     0.22, 0.03 at ss_cold; 0.20, 0.14, 0.03 at ss_hot), but at ss_hot V_P for Q = 10 went to 1.62 V, the top
+     of its range (1.24 V before), and im3 from -36.9 to -30.9 dBc (-31.3 to -30.7 at ss_cold), as in the third
+     attempt of note 1: vcmi 0.473 V at ss_hot leaves MK 96 mV into triode at 1.4 V. R12 at L 180 read 0.29 at
+     ss_cold, published V_C.
+   - The same, with the vnc diode MFD a regular-threshold nfet at L 8 (from the low-threshold one at L 20), so
+     that vnc follows I0 less (0.63..0.93 V at tt, MO 106..126 mV of room at V_C = 0.4 V): the ring read at most
+     0.32 (ss_cold, 0.4 V), but im3 fell to -27.4 dBc at ss_cold and -26.3 dBc at ss_hot, and THD at ss_cold
+     read 0.157 % (0.134 % on the extracted integrator in closing run 1 of issue 13; the
+     schematic one was not run): MO runs short of V_DS at the peak of the signal, as in the fourth attempt.
+
+   - For MS1 alone, two more cascodes, each on a copy of the ota netlist (ota_cm deck at five corners, V_C
+     0.4 and 1.4 V; the ota block bench at tt): MC at L 1, 20 units, gave MS1 41 mV of room at ss_cold, 1.4 V,
+     with R_out unchanged, and MC's gates on a bias of their own (an nfet diode, W/L 4/1, four units, fed
+     I0/35 by a copy of MFC) gave 98 mV, with MC1 at least 156 mV from triode everywhere. Each cost the ota's
+     linearity at tt: THD at 150 mV 0.365 and 0.340 % against 0.316 %, and the lag's change at 150 mV 2.74 and
+     2.52 against 2.07 mrad; the first doubles the gate load on sqd; in the second the cascode gates no longer
+     carry the squarer's 2f signal, the likely cause, not run apart. Neither was run in the biquad.
+
+   The ring at ss_cold, high I0, comes from the tails' g_ds with 1.62 V across a stack of PMOS tail, input
+   pair at an input common mode of 0.5 V, and the room under the outputs that the NMOS cascode needs at the
+   same common mode; each attempt moves the ring by giving one of them away. It stays open in
+   signoff/pending. Untried: a squarer whose quiescent current does not reach MT2 (MT2 carries 14.1 uA of the
+   24.3 uA tail at ss_cold, 1.4 V, at L 1, with 0.58 uS of g_ds per uA against MT1's 0.32), so that the L 2
+   tail carries the quiescent current.
+
 ### integ layout (`make layout`, `signoff run signoff/integ.toml`, `signoff extract signoff/integ.toml integ`)
 
 1. **The input pair owned the edge fingers.** M1 and M2 were drawn ABBA on one active, both inp fingers at its

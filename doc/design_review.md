@@ -57,7 +57,7 @@ notes, fourth pass.
 | S6 | no wire loads on cmfb, sf and integ_sch; the ota's d1/d2 at 15 fF | medium | the ota's, cmfb's and integ_sch's nets at the redrawn integrator's extracted wiring, the follower's estimated; d1 and d2 carry 30 fF of wiring (the review's 73..77 fF counted more than the extraction's wiring) | mc at ss_cold (mc_q 8.07, mc_offset 23.06 mV); an extracted mc recorded in the design notes (Q 8.20..9.64, offset up to 31.0 mV) |
 | S7 | an ideal amplifier copied vcm onto gm_i's input common mode | medium | the input sources hang from the vcm port through their 1 kOhm resistors | every whole-circuit bench |
 | S8 | the two-tone envelope read 298.7 mVpp at ss_cold | low | envelope.inc rescales until the envelope lies in 300.5..303 mVpp, at most 5 passes, and writes no record otherwise | im3 at five corners; tests/test_measure.py on a known two-tone circuit |
-| S9 | worst picks inside the decks untested in both orders | low | not done: pm.inc's first and last crossing, the minimum over runs in cmloop and biasloop and the largest Q in tune still have no test in both orders; tests/test_measure.py tests the post scripts' worst-of pick and a loop with one crossing only | open |
+| S9 | worst picks inside the decks untested in both orders | low | the picks moved into benches/lib/pick_min_pm.inc (cmloop, biasloop) and pick_max_q.inc (tune), which the decks include; a series with no run, or a run with no figure, ends on the failing sentinel; tests on two known loops with two falling crossings, the worse one first and then last (pm.inc within 0.2 degrees of the hand figure), and on each pick with the worst first, last and between, a missing peak and a garbled run. Found on the way: tune printed the search bracket's ends as f0_lo_mhz and f0_hi_mhz, since search_f0.inc reuses their names; tune keeps them under names of its own | tests/test_measure.py; biasloop, tune and cmloop at tt gave the same figures before and after the move |
 | S10 | the integrator's own bench ran on ideal sinks, unloaded, from a plain operating point | medium | the bias cell, an ota and a follower pair as load, the pseudo-transient operating point, the bench's own DC servo | integ_thd at five corners (signoff/integ.toml) |
 | S11 | the layout script held a small router with short names | low | an explicit table of each row's tracks and each net's spine, whole-word names, constants explained | the layout picture; LVS and DRC |
 | S12 | comments and documents that no longer matched | low | bias M30's comment, the cmfb's and ota's wiring notes, benches.md's integ bench, the pending entries, each from a run | reading |
