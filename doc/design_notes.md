@@ -354,9 +354,10 @@ corner named, from the block benches (benches/blocks/) or the biquad benches (be
    The ring at ss_cold, high I0, comes from the tails' g_ds with 1.62 V across a stack of PMOS tail, input
    pair at an input common mode of 0.5 V, and the room under the outputs that the NMOS cascode needs at the
    same common mode; each attempt moves the ring by giving one of them away. It stays open in
-   signoff/pending. Untried: a squarer whose quiescent current does not reach MT2 (MT2 carries 14.1 uA of the
-   24.3 uA tail at ss_cold, 1.4 V, at L 1, with 0.58 uS of g_ds per uA against MT1's 0.32), so that the L 2
-   tail carries the quiescent current.
+   signoff/pending. Probed and not pursued: a squarer whose quiescent current reaches MT2 only in part (MT2
+   carries 14.1 uA of the 24.3 uA tail at ss_cold, 1.4 V, at L 1, with 0.58 uS of g_ds per uA against MT1's
+   0.32): an L 20 copy of the vnc diode sinking about I0/35 from sqd, with MT1 at 11 units to keep the tail,
+   moved g_cm at ss_cold, 1.4 V, from 13.7 to 12.1 uS only (ota_cm deck copy).
 
 ### integ layout (`make layout`, `signoff run signoff/integ.toml`, `signoff extract signoff/integ.toml integ`)
 

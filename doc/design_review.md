@@ -49,7 +49,7 @@ notes, fourth pass.
 
 | id | failing case | severity | fix, or the reason for none | covered by |
 |---|---|---|---|---|
-| S1 | at ss_cold, V_C = 1.4 V the tails sat 92 mV above V_DSsat with five times tt's g_ds, the common-mode ring gain passed 1 and int2's loop was refused; MS1 in triode | high | the tails, follower sources and MB0 at W 5 in ota and ota_damp: both loops read positive at 1 Hz at every corner and V_C; g_cm at ss_cold is 13.6 against 5.16 uS at tt, the ring gain 0.50..0.70 at ss_cold and 0.33..0.37 at V_C = 0.4 V at tt and ss_hot, against 0.3; MS1 5..14 mV into triode at ss_cold. Four attempts recorded, none kept; open, on the pending list (cm_ring) | cmloop at five corners (cm_pm); ota_cm prints g_cm and each tail's room and g_ds at any corner; the ring from probe decks (design notes) |
+| S1 | at ss_cold, V_C = 1.4 V the tails sat 92 mV above V_DSsat with five times tt's g_ds, the common-mode ring gain passed 1 and int2's loop was refused; MS1 in triode | high | the tails, follower sources and MB0 at W 5 in ota and ota_damp: both loops read positive at 1 Hz at every corner and V_C; g_cm at ss_cold is 13.6 against 5.16 uS at tt, the ring gain 0.50..0.70 at ss_cold and 0.33..0.37 at V_C = 0.4 V at tt and ss_hot, against 0.3; MS1 5..14 mV into triode at ss_cold. Six attempts on the ring and two on MS1 alone recorded, none kept: each lowers the ring by giving away the output resistance, the NMOS cascode's room at ss_hot, or the ota's linearity (design notes, fourth pass); open, on the pending list (cm_ring) | cmloop at five corners (cm_pm); ota_cm prints g_cm and each tail's room and g_ds at any corner; the ring from probe decks (design notes) |
 | S2 | ff_cold, V_C = 1.4 V, V_P = vdd: 53.8 degrees, the cmfb's dx pole near the crossover | high | the cmfb at c = 1 (M10 8 units, replica M12 11): 59.5 degrees at ff_cold, 60.3 before the redraw; 60 designed is not reached after the redraw | cmloop at ff_cold (cm_pm) |
 | S3 | the input pair had no end dummies and d1 owned both outer drain stripes; differential nets differed by up to 14 % | medium | two mirrored actives with end dummies, d1 and d2 two stripes each; every listed pair within 0.5 % in wiring (on1/on2, xp/xn, spa/spb, d1/d2, outp/outn, inp/inn, mp/mn) | LVS of the drawn integrator (the dummies listed in layout/dummies.spice); the extraction's table in the design notes |
 | S4 | drawn fingers differed from the schematic's (squarer pairs 1 against 2 um, cmfb mirror 0.5 against 1 um) | medium | every device drawn in the schematic's finger width and count; M1 and M2 stated as two fingers | LVS (total W and L); the finger table in the design notes, read from the extracted netlist |
