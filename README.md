@@ -109,4 +109,4 @@ everything that failed is on the pending list (signoff/pending), which is not a 
 | tools/ | post scripts and measurements (ring-down, THD, IM3, noise, offset), the model bench, the records, the README's and datasheet's tables and figures |
 | tests/ | tests of the measurements, with cases in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | the configurations, the locked limits, the crossings and the pending list |
-| doc/ | the datasheet, design notes, the design review table, the bench list, the figures, and records/ the model's long records |
+| doc/ | the datasheet, design notes, the design review table, the bench list, the model's parameters, the figures, and records/ the model's long records |
