@@ -161,8 +161,8 @@ cannot read. Each OTA is G(I0) with a static third-order term, saturation at IMA
 beyond its linear output conductance, and a first-order lag whose time constant grows with the square of its
 input as the squarer's current moves the mirror pole; each node holds C in series with r(V_P) and the
 shunt capacitance of the OTAs and followers on it. I0 follows V_C by the bias cell's transfer. Output noise
-comes from seeded generators (`+noise=1 +seed=N`), white and flicker, sized from .noise of each OTA and of
-the followers. It runs in Icarus (`iverilog -g2012`) and in Verilator; `make model-test` runs its
+comes from seeded generators (`+noise=1 +seed=N`), sized from .noise: white and flicker for each OTA, white
+only for the followers (their density at 1 MHz). doc/model.md lists every parameter and the deck that makes it. It runs in Icarus (`iverilog -g2012`) and in Verilator; `make model-test` runs its
 self-checking testbench in both.
 
 The parameters are never typed in: the command bench `model` (tools/model_bench.py, decks in

@@ -474,7 +474,14 @@ corner named, from the block benches (benches/blocks/) or the biquad benches (be
    read -1000. Nor does a plain Newton start help: its first iteration takes each MOSFET's voltages from
    defaults, and at tt it failed and fell back to the pseudo-transient, 0.5 mV away on bp_p. cmloop keeps one
    40 us pseudo-transient for each AC run; the four injections of a point need four.
-3. **thd's first transient ran as long as the record.** It reads only the swing that scales the tone, and it
+3. **The cascoded mirror diode, the untried im3 attempt, costs im3 at the cold corners.** MN1 and MN2 each under
+   a cascode like MK (W/L 4/0.5, 10 units, gate on vnc), so that MN sees MO's V_DS, on a copy of the ota
+   netlist. In the ota block bench at tt the mirror's gain rose (G 68.7 against 64.6 uS) and the squarer's
+   share with it (gain change at 150 mV 0.94 against 0.41 %), so MT2 went to 10 units: G 66.0 uS, lag 12.0
+   against 13.1 mrad, THD at 150 mV 0.314 against 0.316 %, gain change 0.31 %, but the lag's change at 150 mV
+   2.54 against 2.07 mrad. im3 in the biquad on the schematic integrator (`signoff sim ... --schematic`):
+   -36.9 against -36.7 dBc at tt, -28.1 against -31.3 at ss_cold and -26.6 against -32.2 at ff_cold. Not kept.
+4. **thd's first transient ran as long as the record.** It reads only the swing that scales the tone, and it
    read it 40 us after the tone's start, where the record needs its last 10 periods settled. Fix: the first
    pass runs 45 us and reads the swing from 35 us, six time constants of the ring-up (0.2 %, against the
    3 % that the 310 mVpp aim keeps above the row's 300). THD moved from 0.081785 to 0.081816 % at tt (+0.003
