@@ -488,3 +488,24 @@ corner named, from the block benches (benches/blocks/) or the biquad benches (be
    dB, 307.97 to 308.08 mVpp), from 0.13411 to 0.13357 % at ss_cold (-0.035 dB, 310.36 to 309.78 mVpp) and
    from 0.11939 to 0.11947 % at ff_cold (+0.006 dB, 304.15 to 304.45 mVpp); 130 us of transient per corner
    became 110.
+
+## Fifth pass: the model's records on the circuit as it stands
+
+### records (`make records-transistor`, `make records-model`, and scratch copies of the model bench's decks at tt)
+
+1. **The model's THD and IM3 stay more than 3 dB above the transistors'.** Records run 1 of issue 15, on the
+   circuit of closing run 1 of issue 13: THD 0.0342, 0.0884 and 0.385 % at 150, 298 and 586 mVpp, IM3 -36.4
+   dBc at 300.5 mVpp (transistors, extracted integrator); the model 0.35, 4.39 and 4.12 dB above in THD and
+   5.67 dB above in IM3 (doc/records/model_vs_transistor.csv). Run with one term of the parameter file
+   changed at a time (the same tt parameter file, not committed): K3 at zero gives IM3 -36.2 dBc (0.24 dB
+   from the transistors) and THD -0.94, +2.95 and +2.06 dB apart; K3 at a quarter -35.8 dBc; KT at half gives
+   THD within 0.6 dB at 300 and 600 mVpp but 3.5 dB low at 150 mVpp and IM3 4.5 dB high; KT at zero moves IM3
+   by 1.3 dB only; the output table at zero moves IM3 by 0.5 dB. So the model's IM3 comes from its static
+   cubic. That cubic is what the ota does alone: a 1 MHz tone on a copy of the ota deck (transient, Fourier,
+   IB 14.1 uA) raised the fundamental's gain by 0.28 % at 0.1 V and 0.39 % at 0.15 V, K3 -0.37 and -0.23 per
+   V^2 against the bench's static -0.32 at 14.6 uA; its lag grew by 1.54 mrad at 0.1 V, against 1.32 from KT.
+   The drawn integrator's ota with its cmfb, outputs held (a copy of integ_ota.sp), read +0.25 % and +0.34 %.
+   So each ota alone expands as the model says, and the loop shows less of it. Not found yet: the loop's
+   mechanism that the model leaves out; candidates are the outputs' swing, which every ota deck holds still,
+   and the common mode at 2f that the squarer's current leaves on BP and LP through the cmfbs. It stays open
+   in signoff/pending.
