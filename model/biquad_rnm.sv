@@ -29,7 +29,7 @@ module biquad_rnm #(
   localparam int OOUT = 5;
   localparam int TABLES = 6;
   localparam int ROWS = 256;
-  localparam int COLS = 11;
+  localparam int COLS = 12;
 
   // columns of ota and damp
   localparam int COL_G = 1;
@@ -42,6 +42,7 @@ module biquad_rnm #(
   localparam int COL_FC = 8;
   localparam int COL_CO = 9;
   localparam int COL_CI = 10;
+  localparam int COL_K5 = 11;
 
   // otas and nodes
   localparam int GMI = 0;
@@ -77,6 +78,7 @@ module biquad_rnm #(
   real g [4];
   real tau [4];
   real k3 [4];
+  real k5 [4];
   real kt [4];
   real go [4];
   real imax [4];
@@ -127,13 +129,32 @@ module biquad_rnm #(
     return tab[t][n - 1][col];
   endfunction
 
-  // static ota current: i = G v (1 - K3 v^2), clamped at IMAX
+  // the smallest v > 0 where d/dv [v (1 - K3 v^2 - K5 v^4)] = 0, that is 5 K5 sq^2 + 3 K3 sq - 1 = 0 in sq = v^2;
+  // 1e30 where the slope never turns
+  function automatic real fold(real a3, real a5);
+    real d, r1, r2, sq;
+    sq = 1e60;
+    if (a5 == 0.0) begin
+      if (a3 > 0.0) sq = 1.0 / (3.0 * a3);
+    end else begin
+      d = 9.0 * a3 * a3 + 20.0 * a5;
+      if (d >= 0.0) begin
+        r1 = (-3.0 * a3 + $sqrt(d)) / (10.0 * a5);
+        r2 = (-3.0 * a3 - $sqrt(d)) / (10.0 * a5);
+        if (r1 > 0.0 && r1 < sq) sq = r1;
+        if (r2 > 0.0 && r2 < sq) sq = r2;
+      end
+    end
+    return (sq < 1e59) ? $sqrt(sq) : 1e30;
+  endfunction
+
+  // static ota current: i = G v (1 - K3 v^2 - K5 v^4), clamped at IMAX
   function automatic real static_current(int k, real x);
     real xk, i;
     xk = x;
     if (xk > vfold[k]) xk = vfold[k];
     if (xk < -vfold[k]) xk = -vfold[k];
-    i = g[k] * xk * (1.0 - k3[k] * xk * xk);
+    i = g[k] * xk * (1.0 - k3[k] * xk * xk - k5[k] * xk * xk * xk * xk);
     if (i > imax[k]) i = imax[k];
     if (i < -imax[k]) i = -imax[k];
     return i;
@@ -387,6 +408,7 @@ module biquad_rnm #(
       g[k] = lookup(t, COL_G, ib);
       tau[k] = lookup(t, COL_TAU, ib);
       k3[k] = lookup(t, COL_K3, ib);
+      k5[k] = lookup(t, COL_K5, ib);
       kt[k] = lookup(t, COL_KT, ib);
       go[k] = lookup(t, COL_GO, ib);
       imax[k] = lookup(t, COL_IMAX, ib);
@@ -395,8 +417,8 @@ module biquad_rnm #(
       co[k] = lookup(t, COL_CO, ib);
       ci[k] = lookup(t, COL_CI, ib);
 
-      // past its extremum the cubic folds back and would turn the loop's sign: it is held there
-      vfold[k] = (k3[k] > 0.0) ? $sqrt(1.0 / (3.0 * k3[k])) : 1e30;
+      // past its first extremum the polynomial folds back and would turn the loop's sign: it is held there
+      vfold[k] = fold(k3[k], k5[k]);
     end
     r = lookup(MP, 1, vp);
 

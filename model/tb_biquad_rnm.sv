@@ -27,6 +27,7 @@ module tb_biquad_rnm;
   localparam real WINDOW = 35e-6;
   localparam real WINDOW_LENGTH = 10e-6;
 
+  // fifth order, tests/cases/model_k5.par: the fold of 1 - 3 K3 v^2 - 5 K5 v^4 lies at 119 mV, beyond the tone
   // noise
   localparam real NOISE_START = 5e-6;
 
@@ -35,6 +36,8 @@ module tb_biquad_rnm;
   real known_bpp, known_bpn, known_lpp, known_lpn;
   real low_bpp, low_bpn, low_lpp, low_lpn;
   real high_bpp, high_bpn, high_lpp, high_lpn;
+  real low5_bpp, low5_bpn, low5_lpp, low5_lpn;
+  real high5_bpp, high5_bpn, high5_lpp, high5_lpn;
   real seed1_bpp, seed1_bpn, seed1_lpp, seed1_lpn;
   real again_bpp, again_bpn, again_lpp, again_lpn;
   real seed2_bpp, seed2_bpn, seed2_lpp, seed2_lpn;
@@ -51,6 +54,12 @@ module tb_biquad_rnm;
   biquad_rnm #(.PARAMS("tests/cases/model_k3.par"), .NOISE(0)) high (
     .inp(high_p), .inn(high_n), .vc(vc), .vp(vp),
     .bpp(high_bpp), .bpn(high_bpn), .lpp(high_lpp), .lpn(high_lpn));
+  biquad_rnm #(.PARAMS("tests/cases/model_k5.par"), .NOISE(0)) low5 (
+    .inp(low_p), .inn(low_n), .vc(vc), .vp(vp),
+    .bpp(low5_bpp), .bpn(low5_bpn), .lpp(low5_lpp), .lpn(low5_lpn));
+  biquad_rnm #(.PARAMS("tests/cases/model_k5.par"), .NOISE(0)) high5 (
+    .inp(high_p), .inn(high_n), .vc(vc), .vp(vp),
+    .bpp(high5_bpp), .bpn(high5_bpn), .lpp(high5_lpp), .lpn(high5_lpn));
   biquad_rnm #(.PARAMS("tests/cases/model_k3.par"), .NOISE(1), .SEED(1)) seed1 (
     .inp(quiet), .inn(quiet), .vc(vc), .vp(vp),
     .bpp(seed1_bpp), .bpn(seed1_bpn), .lpp(seed1_lpp), .lpn(seed1_lpn));
@@ -86,6 +95,7 @@ module tb_biquad_rnm;
     real dt, t, vin, vbp, previous, peak, crossing, first_crossing, last_crossing, first_peak, last_peak;
     real wd, sigma, f0, q, lr, li, br, bi, dr, di, m, sr, si, nr, ni, den, sre, sim, fd_exact, f0_exact, q_exact;
     real c1_low, s1_low, c3_low, s3_low, c1_high, s1_high, c3_high, s3_high, h1_low, h3_low, h1_high, h3_high;
+    real c3_low5, s3_low5, c3_high5, s3_high5, h3_low5, h3_high5;
     real lp_gain, sum2, rms, rise;
     int crossings, peaks, samples, bad, same, differ;
     longint n, last, window_first, window_count;
@@ -109,6 +119,10 @@ module tb_biquad_rnm;
     first_peak = 0.0;
     last_peak = 0.0;
     c1_low = 0.0;
+    c3_low5 = 0.0;
+    s3_low5 = 0.0;
+    c3_high5 = 0.0;
+    s3_high5 = 0.0;
     s1_low = 0.0;
     c3_low = 0.0;
     s3_low = 0.0;
@@ -136,7 +150,8 @@ module tb_biquad_rnm;
       // every output finite from time 0
       if (!(finite4(known_bpp, known_bpn, known_lpp, known_lpn) && finite4(low_bpp, low_bpn, low_lpp, low_lpn) &&
             finite4(high_bpp, high_bpn, high_lpp, high_lpn) && finite4(seed1_bpp, seed1_bpn, seed1_lpp, seed1_lpn) &&
-            finite4(again_bpp, again_bpn, again_lpp, again_lpn) && finite4(seed2_bpp, seed2_bpn, seed2_lpp, seed2_lpn))) begin
+            finite4(again_bpp, again_bpn, again_lpp, again_lpn) && finite4(seed2_bpp, seed2_bpn, seed2_lpp, seed2_lpn) &&
+            finite4(low5_bpp, low5_bpn, low5_lpp, low5_lpn) && finite4(high5_bpp, high5_bpn, high5_lpp, high5_lpn))) begin
         if (bad == 0) $display("first output that is not finite at t = %e", t);
         bad++;
       end
@@ -175,6 +190,10 @@ module tb_biquad_rnm;
         s1_high += (high_bpp - high_bpn) * $sin(2.0 * PI * TONE * t);
         c3_high += (high_bpp - high_bpn) * $cos(6.0 * PI * TONE * t);
         s3_high += (high_bpp - high_bpn) * $sin(6.0 * PI * TONE * t);
+        c3_low5 += (low5_bpp - low5_bpn) * $cos(6.0 * PI * TONE * t);
+        s3_low5 += (low5_bpp - low5_bpn) * $sin(6.0 * PI * TONE * t);
+        c3_high5 += (high5_bpp - high5_bpn) * $cos(6.0 * PI * TONE * t);
+        s3_high5 += (high5_bpp - high5_bpn) * $sin(6.0 * PI * TONE * t);
       end
 
       // seeded noise
@@ -248,6 +267,14 @@ module tb_biquad_rnm;
     $display("k3: input %.1f mV: bp fundamental %.4e V, third %.4e V (%.2f dBc)", 2e3 * AMP, h1_high, h3_high, db(h3_high / h1_high));
     $display("k3: third harmonic rises %.2f dB, third order %.2f dB", rise, db(8.0));
     check(h3_low > 0.0 && rise > db(8.0) - 1.0 && rise < db(8.0) + 1.0, "k3: third harmonic rises 18.1 dB +- 1 dB");
+
+    // a fifth-order term alone: its third harmonic rises 32 times when the tone doubles
+    h3_low5 = 2.0 / window_count * $sqrt(c3_low5 * c3_low5 + s3_low5 * s3_low5);
+    h3_high5 = 2.0 / window_count * $sqrt(c3_high5 * c3_high5 + s3_high5 * s3_high5);
+    rise = db(h3_high5 / h3_low5);
+    $display("k5: third harmonic %.4e V at %.1f mV, %.4e V at %.1f mV: rises %.2f dB, fifth order %.2f dB", h3_low5,
+             1e3 * AMP, h3_high5, 2e3 * AMP, rise, db(32.0));
+    check(h3_low5 > 0.0 && rise > db(32.0) - 1.0 && rise < db(32.0) + 1.0, "k5: third harmonic rises 30.1 dB +- 1 dB");
 
     // seeded noise
     rms = $sqrt(sum2 / samples);

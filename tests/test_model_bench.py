@@ -71,15 +71,30 @@ def test_bias_table_must_rise():
 
 
 def test_transconductance_known_answer():
+    # a fifth-order transfer: the fit over +-0.2 V gives K3 and K5 back; a single point at 0.1 V read as a
+    # cubic would give K3 + K5 0.1^2 = -0.2, not -0.45
     v = np.arange(-0.6, 0.6001, 0.05)
-    g, k3 = 60e-6, 2.0
-    i = 40e-6 * np.tanh(g * v * (1 - k3 * v ** 2) / 40e-6)
+    g, k3, k5 = 60e-6, -0.45, 25.0
+    i = g * v * (1 - k3 * v ** 2 - k5 * v ** 4)
     found = mb.transconductance(v, i, g)
-    # the tanh adds its own third order, (g / imax)^2 / 3 = 0.75 per V^2
-    assert found[0] == pytest.approx(k3 + (g / 40e-6) ** 2 / 3, rel=0.05)
-    assert found[1] == pytest.approx(40e-6 * np.tanh(np.max(g * v * (1 - k3 * v ** 2)) / 40e-6), rel=1e-3)
-    # a g twice too large reads as a K3 of about 50 per V^2, not 2.75
-    assert mb.transconductance(v, i, 2 * g)[0] > 40
+    assert found[0] == pytest.approx(k3, abs=1e-6)
+    assert found[1] == pytest.approx(k5, rel=1e-6)
+    assert found[2] == pytest.approx((np.max(i) - np.min(i)) / 2, rel=1e-9)
+    # the other signs, and a transfer that saturates: K3 from the tanh's own third order, (g / imax)^2 / 3
+    found = mb.transconductance(v, g * v * (1 - 1.5 * v ** 2 + 10 * v ** 4), g)
+    assert found[0] == pytest.approx(1.5, abs=1e-6) and found[1] == pytest.approx(-10, rel=1e-6)
+    sat = 40e-6 * np.tanh(g * v / 40e-6)
+    assert mb.transconductance(v, sat, g)[0] == pytest.approx((g / 40e-6) ** 2 / 3, rel=0.05)
+
+
+def test_transconductance_refuses_a_gain_it_does_not_see():
+    # a g twice the static slope, or half of it, is a wrong reading and fails rather than turn into a K3
+    v = np.arange(-0.6, 0.6001, 0.05)
+    i = 60e-6 * v * (1 + 0.3 * v ** 2)
+    assert mb.transconductance(v, i, 63e-6)[0] == pytest.approx(-0.3, abs=1e-6)
+    for g in (120e-6, 30e-6):
+        with pytest.raises(MeasureError):
+            mb.transconductance(v, i, g)
 
 
 def test_transconductance_sign_and_range():
@@ -90,6 +105,10 @@ def test_transconductance_sign_and_range():
         mb.transconductance(v, 60e-6 * v, -60e-6)
     with pytest.raises(MeasureError):
         mb.transconductance(v[v < 0.05], 60e-6 * v[v < 0.05], 60e-6)
+    # too few points inside the span
+    coarse = np.arange(-0.6, 0.6001, 0.15)
+    with pytest.raises(MeasureError):
+        mb.transconductance(coarse, 60e-6 * coarse, 60e-6)
 
 
 def test_small_signal_known_answer():

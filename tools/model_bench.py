@@ -100,18 +100,26 @@ def bias_table(table):
     return np.column_stack([vc, ib])
 
 
-def transconductance(v, i, g, large=0.1):
-    """K3 and IMAX of a static transfer i(v) with the small-signal transconductance g: K3 from the odd part at
-    +-large by i = g v (1 - K3 v^2), IMAX half the span of i."""
+def transconductance(v, i, g, span=0.25):
+    """K3, K5 and IMAX of a static transfer i(v): K3 and K5 from a least-squares fit of its odd part over the
+    sweep's points in 0 < v <= span by i = g0 v (1 - K3 v^2 - K5 v^4), relative to the fit's own slope g0, so
+    that the small-signal transconductance g (from AC) enters only as a check that g0 is the same gain (within
+    20 %: the two part by up to 10 % at the lowest IB at the cold corners); IMAX half the span of i. A single point read as a cubic would take the fifth order for the third."""
     v, i = np.asarray(v, float), np.asarray(i, float)
-    if len(v) < 5 or v.shape != i.shape or np.any(np.diff(v) <= 0) or v[0] > -large or v[-1] < large:
-        raise MeasureError(f"the sweep must rise through +-{large} V")
+    if len(v) < 5 or v.shape != i.shape or np.any(np.diff(v) <= 0) or v[0] > -span or v[-1] < span:
+        raise MeasureError(f"the sweep must rise through +-{span} V")
     if not g > 0:
         raise MeasureError(f"a transconductance of {g:g} S: not positive")
-    odd = (np.interp(large, v, i) - np.interp(-large, v, i)) / 2
-    if odd <= 0:
+    x = v[(v > 0) & (v <= span + 1e-12)]
+    if len(x) < 3:
+        raise MeasureError(f"the sweep holds {len(x)} points in 0..{span} V, at least 3 are needed")
+    odd = (np.interp(x, v, i) - np.interp(-x, v, i)) / 2
+    if np.any(odd <= 0):
         raise MeasureError("the transfer does not rise with the input")
-    return (1 - odd / (g * large)) / large ** 2, (np.max(i) - np.min(i)) / 2
+    g0, a3, a5 = np.linalg.lstsq(np.column_stack([x, -x ** 3, -x ** 5]), odd, rcond=None)[0]
+    if not abs(g0 / g - 1) <= 0.2:
+        raise MeasureError(f"the static slope {g0:g} S and the transconductance {g:g} S differ by more than 20 %")
+    return a3 / g0, a5 / g0, (np.max(i) - np.min(i)) / 2
 
 
 def small_signal(y, f=F_AC):
@@ -300,7 +308,7 @@ class Model:
 
 
 def ota_tables(dc, gm, yo, n1, n2):
-    """Rows IB G TAU K3 KT GO IMAX SW FC CO CI for ota and ota_damp from the ota deck's files: dc (vd ib i1 i2),
+    """Rows IB G TAU K3 KT GO IMAX SW FC CO CI K5 for ota and ota_damp from the ota deck's files: dc (vd ib i1 i2),
     gm (f ib vd y1r y1i y2r y2i x1r x1i x2r x2i: y the output current, x the input current), yo (f ib y1r y1i y2r
     y2i) and the two noise files (f ib density). CO and CI are the output and input capacitance of one side."""
     tables = {"ota": [], "damp": []}
@@ -313,12 +321,12 @@ def ota_tables(dc, gm, yo, n1, n2):
             if any(len(part) != 1 for part in at.values()) or len(out) != 1 or len(spectrum) < 4:
                 raise MeasureError(f"the ota deck's files lack IB = {ib:g} A")
             g, tau = small_signal(complex(*at[0.0][0, 3 + 2 * k:5 + 2 * k]))
-            k3, imax = transconductance(dc[rows, 0], dc[rows, 2 + k], g)
+            k3, k5, imax = transconductance(dc[rows, 0], dc[rows, 2 + k], g)
             tau1 = lag(complex(*at[0.1][0, 3 + 2 * k:5 + 2 * k]))
             sw, fc = noise_fit(spectrum[:, 0], spectrum[:, 2] ** 2)
             w = 2 * math.pi * F_AC
             tables[name].append([ib, g, tau, k3, (tau1 / tau - 1) / 0.1 ** 2, -out[0, 2 + 2 * k], imax, sw, fc,
-                                 -out[0, 3 + 2 * k] / w, at[0.0][0, 8 + 2 * k] / w])
+                                 -out[0, 3 + 2 * k] / w, at[0.0][0, 8 + 2 * k] / w, k5])
     return {name: np.array(rows) for name, rows in tables.items()}
 
 

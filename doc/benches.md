@@ -64,7 +64,7 @@ benches/model/, and runs up to three simulations at once, each on one thread.
 | deck | what it does | gives the model |
 |---|---|---|
 | model/bias.sp | V_C swept 0.3..1.5 V, the four I0 copies into the otas' own diodes | bias: V_C against IB; the cmfb, follower and vcmi references at V_C = 0.9 V |
-| model/ota.sp | ota and ota_damp on one IB, 0.8..69 uA in 21 steps of 1.25: the static transfer (v_d to +-0.6 V), the output current against the output voltage, the transconductance and input admittance at 1 MHz at v_d = 0 and 0.1 V, the output admittance, the output-current noise | ota and damp: G, TAU, K3, KT, GO, IMAX, SW, FC, CO, CI; oout |
+| model/ota.sp | ota and ota_damp on one IB, 0.8..69 uA in 21 steps of 1.25: the static transfer (v_d to +-0.6 V), the output current against the output voltage, the transconductance and input admittance at 1 MHz at v_d = 0 and 0.1 V, the output admittance, the output-current noise | ota and damp: G, TAU, K3, KT, GO, IMAX, SW, FC, CO, CI, K5; oout |
 | model/integ.sp | the drawn integrator's output impedance of one side, 100 kHz..10 MHz, at V_P from 0 to 1.6 V in 25 mV steps and at vdd, fitted as g + j w Cp + 1/(r + 1/(j w C)) | mp: V_P against r; c; cp_bp, cp_lp, gx_bp, gx_lp |
 | model/integ_ota.sp | the drawn integrator with its outputs held: its ota's transconductance and input admittance at 1 MHz against IB | oint: G, TAU, KT, CI of the drawn ota |
 | model/sf.sp | the follower pair into 1 pF: gain at 10 kHz and 1 MHz, input admittance, output common mode, output noise | sf_gain, sf_tau, sf_noise, vocm |

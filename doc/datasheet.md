@@ -157,7 +157,7 @@ own deep n-well, two R_par, and the two sides' capacitor units interleaved.
 model/biquad_rnm.sv is a SystemVerilog model of the IP for the receiver's chip simulations: `module
 biquad_rnm (input real inp, inn, vc, vp, output real bpp, bpn, lpp, lpn)`, stepped at a fixed step (DT, 1 ns
 by default, or `+dt=`). It reads its parameters from the file named by `+params=` and stops on any line it
-cannot read. Each OTA is G(I0) with a static third-order term, saturation at IMAX, an output characteristic
+cannot read. Each OTA is G(I0) with static third- and fifth-order terms, saturation at IMAX, an output characteristic
 beyond its linear output conductance, and a first-order lag whose time constant grows with the square of its
 input as the squarer's current moves the mirror pole; each node holds C in series with r(V_P) and the
 shunt capacitance of the OTAs and followers on it. I0 follows V_C by the bias cell's transfer. Output noise

@@ -14,8 +14,8 @@ model that reads it, and the deck and formula that make it.
 Voltages and currents are differential; u is an OTA's input, v a node's voltage.
 
 ```
-ota         TAU (1 + KT m^2) di/dt + i = s(u),  s(u) = G u (1 - K3 u^2) bounded to +-IMAX,
-            u held within +-1/sqrt(3 K3) where K3 > 0, m the mean of u over the step
+ota         TAU (1 + KT m^2) di/dt + i = s(u),  s(u) = G u (1 - K3 u^2 - K5 u^4) bounded to +-IMAX,
+            u held within the first extremum of s(u), where it has one, m the mean of u over the step
 bp          Cp_bp dv_bp/dt + gsh_bp v_bp + i_c = i_gmi(v_in) - i_gm1(v_lp) - i_gm3(v_bp) + o_bp(v_bp) + n_bp
 lp          Cp_lp dv_lp/dt + gsh_lp v_lp + i_c = i_gm2(v_bp) + o_lp(v_lp) + n_lp
 capacitor   i_c = c dv_c/dt = (v - v_c) / r(V_P), on each node
@@ -33,8 +33,9 @@ current over differential voltage is the same number.
 
 ## The parameter file
 
-One parameter a line: a scalar is its name and one number; a table row is its key and the row's numbers (11
-for `ota`, `damp` and `oint`, 3 for `oout`, 2 for `bias` and `mp`), rows ascending in the first column and
+One parameter a line: a scalar is its name and one number; a table row is its key and the row's numbers (12
+for `ota`, `damp` and `oint`, in the order IB G TAU K3 KT GO IMAX SW FC CO CI K5; 3 for `oout`; 2 for `bias`
+and `mp`), rows ascending in the first column and
 `oout` evenly spaced; `#` begins a comment. The model stops on any other line, on a missing scalar, on a table
 of fewer than two rows, and on values its equations cannot take.
 
@@ -57,7 +58,7 @@ The functions named in the table are those of tools/model_bench.py.
 | `ota`, `damp`, `oint`: IB | the key of each row: the bias current | A | the 21 values 0.8..69 uA, each 1.25 times the last, set in ota.sp and integ_ota.sp | `ota` is the cell ota, `damp` the cell ota_damp on a 1:1 copy of the same IB (ota.sp); `oint` is the ota inside the drawn integrator (integ_ota.sp, its cmfb current held at that of V_C = 0.9 V at every IB, its outputs held) |
 | G | the small-signal transconductance in s(u), and the linear part of each step | S | ota.sp: AC at 1 MHz, v_d = 0, outputs held at the common mode by sense sources: y the output current over v_d, read as G / (1 + j w TAU): G = mag(y) sqrt(1 + (w TAU)^2) (`small_signal`); `oint` from integ_ota.sp | as IB |
 | TAU | the lag's time constant at rest; 0 for none | s | the same y: TAU = -arg(y) / w (`lag`), which reads the phase as a delay while the model and the G formula take a single pole; the two differ by about (w TAU)^2 / 3 of the phase; `oint` from integ_ota.sp | as IB |
-| K3 | the third-order term of s(u); where it is positive, u is held at the cubic's extremum | 1/V^2 | ota.sp: DC sweep of v_d -0.6..0.6 V in 50 mV steps: the odd part at +-0.1 V, K3 = (1 - odd / (0.1 G)) / 0.1^2, with G from the 1 MHz AC; a difference between the static slope and that G enters K3 as if it were third order, and the bench does not separate the two; K3 may come out negative, when IMAX alone bounds s(u); `oint` copies the `ota` value | as IB |
+| K3, K5 | the third- and fifth-order terms of s(u); u is held at the first extremum of the polynomial, where it has one | 1/V^2, 1/V^4 | ota.sp: DC sweep of v_d -0.6..0.6 V in 50 mV steps: a least-squares fit of the odd part at the sweep's points in 0 < v_d <= 0.25 V by g0 v (1 - K3 v^2 - K5 v^4), K3 and K5 relative to the fit's own slope g0 (`transconductance`), which must lie within 20 % of G (the two part by up to 10 % at the lowest IB at the cold corners); the span covers the OTAs' inputs at 600 mVpp at BP; `oint` copies the `ota` values | as IB |
 | KT | the lag's growth with the square of the input | 1/V^2 | ota.sp: TAU again with a DC v_d of 0.1 V: KT = (TAU(0.1 V) / TAU - 1) / 0.1^2; `oint` from integ_ota.sp | as IB |
 | GO | the output conductance, in gsh | S | ota.sp: AC at 1 MHz, input at rest, a differential voltage on the outputs, y_o the output current over it: GO = -Re(y_o); `oint` copies the `ota` value | as IB |
 | IMAX | the bound of s(u) | A | the DC sweep of K3: half the span (largest less least) of the output current over v_d +-0.6 V; `oint` copies the `ota` value | as IB |
