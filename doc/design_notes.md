@@ -509,3 +509,22 @@ corner named, from the block benches (benches/blocks/) or the biquad benches (be
    mechanism that the model leaves out; candidates are the outputs' swing, which every ota deck holds still,
    and the common mode at 2f that the squarer's current leaves on BP and LP through the cmfbs. It stays open
    in signoff/pending.
+2. **The model's static cubic was read at one point.** Cause: K3 came from the odd part of the static
+   transfer at +-0.1 V alone, as if the transfer were a cubic; the linearized ota's is not. A fit of its odd
+   part at tt, IB 14.6 uA, gives K3 -0.44 and K5 +12.3 per V^4 over +-0.2 V, so the gain rises by 0.25 %
+   at 0.1 V and 0.35 % at 0.15 V, against 0.24 and 0.54 % from the cubic read at 0.1 V; the 1 MHz transient of
+   note 1 read 0.28 and 0.39 %. At the 300 mVpp envelope the OTAs' inputs reach 0.15 V, where the cubic
+   doubled the expansion. Fix: the model takes s(u) = G u (1 - K3 u^2 - K5 u^4), held at its first extremum,
+   and the bench fits K3 and K5 to the odd part at the sweep's points over +-0.25 V (the inputs at 600 mVpp
+   at BP), relative to the fit's own slope, which must lie within 20 % of the AC transconductance (up to 10 %
+   apart at the lowest IB, 0.8 uA, at the cold corners), so a gap between the static and AC gains no longer
+   enters K3. Records run 2 of issue 15 (the model on d2f9ad7, the transistor points of run 1): IM3 0.33 dB
+   from the transistors, THD 0.17, 3.61 and 4.65 dB above at 150, 298 and 586 mVpp. A fit over +-0.2 V read
+   0.82 dB, 0.41, 3.68 and 5.05 dB (the same tt parameter file with the fit's K3 and K5, not committed).
+   The model bench at five corners (`signoff sim signoff/biquad.toml model`, d2f9ad7's tree): f0_err_pct
+   0.123..0.918 %, as before; dr_db 60.12..63.56 dB (55.93..64.6 before); model_q 1.104 % at tt (1.079).
+   THD at 300 and 600 mVpp stays more than 3 dB high: with the fitted K3 and K5 the static third harmonic
+   nearly cancels at 0.15 V, and the lag's growth KT carries the model's; with the drawn ota's KT replaced by
+   the schematic ota's (lower by about a fifth) the model reads 1.86 and 4.57 dB high. The drawn ota alone, in
+   a copy of integ_ota.sp with a 1 MHz tone, does grow its lag by 2.0 mrad at 0.1 V and 4.0 mrad at 0.15 V
+   (1.54 and 3.0 for the schematic ota), as its KT says; why the loop shows less is open.
