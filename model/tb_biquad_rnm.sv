@@ -20,6 +20,8 @@ module tb_biquad_rnm;
   localparam real TSTEP = 1e-6;
   localparam real RING_START = 2e-6;
   localparam real RING_STOP = 14e-6;
+  // every capacitance doubled, tests/cases/model_known_2c.par: f0 halves and Q stays
+  localparam real RING_STOP_2C = 28e-6;
 
   // third order, tests/cases/model_k3.par
   localparam real AMP = 2.5e-3;
@@ -34,6 +36,7 @@ module tb_biquad_rnm;
   real vc, vp;
   real step_p, step_n, low_p, low_n, high_p, high_n;
   real known_bpp, known_bpn, known_lpp, known_lpn;
+  real double_bpp, double_bpn, double_lpp, double_lpn;
   real low_bpp, low_bpn, low_lpp, low_lpn;
   real high_bpp, high_bpn, high_lpp, high_lpn;
   real low5_bpp, low5_bpn, low5_lpp, low5_lpn;
@@ -48,6 +51,9 @@ module tb_biquad_rnm;
   biquad_rnm #(.PARAMS("tests/cases/model_known.par"), .NOISE(0)) known (
     .inp(step_p), .inn(step_n), .vc(vc), .vp(vp),
     .bpp(known_bpp), .bpn(known_bpn), .lpp(known_lpp), .lpn(known_lpn));
+  biquad_rnm #(.PARAMS("tests/cases/model_known_2c.par"), .NOISE(0)) double (
+    .inp(step_p), .inn(step_n), .vc(vc), .vp(vp),
+    .bpp(double_bpp), .bpn(double_bpn), .lpp(double_lpp), .lpn(double_lpn));
   biquad_rnm #(.PARAMS("tests/cases/model_k3.par"), .NOISE(0)) low (
     .inp(low_p), .inn(low_n), .vc(vc), .vp(vp),
     .bpp(low_bpp), .bpn(low_bpn), .lpp(low_lpp), .lpn(low_lpn));
@@ -97,6 +103,8 @@ module tb_biquad_rnm;
     real c1_low, s1_low, c3_low, s3_low, c1_high, s1_high, c3_high, s3_high, h1_low, h3_low, h1_high, h3_high;
     real c3_low5, s3_low5, c3_high5, s3_high5, h3_low5, h3_high5;
     real lp_gain, sum2, rms, rise;
+    real vbp2, previous2, peak2, crossing2, first_crossing2, last_crossing2, first_peak2, last_peak2, wd2, sigma2, f02, q2;
+    int crossings2, peaks2;
     int crossings, peaks, samples, bad, same, differ;
     longint n, last, window_first, window_count;
 
@@ -111,6 +119,14 @@ module tb_biquad_rnm;
     high_p = VICM;
     high_n = VICM;
     crossings = 0;
+    crossings2 = 0;
+    peaks2 = 0;
+    peak2 = 0.0;
+    previous2 = 0.0;
+    first_crossing2 = 0.0;
+    last_crossing2 = 0.0;
+    first_peak2 = 0.0;
+    last_peak2 = 0.0;
     peaks = 0;
     peak = 0.0;
     previous = 0.0;
@@ -136,7 +152,7 @@ module tb_biquad_rnm;
     same = 0;
     differ = 0;
 
-    wait (known.ready && low.ready && high.ready && seed1.ready && again.ready && seed2.ready);
+    wait (known.ready && double.ready && low.ready && high.ready && seed1.ready && again.ready && seed2.ready);
     dt = known.dt;
     last = longint'(TSTOP / dt);
     window_first = longint'(WINDOW / dt);
@@ -151,7 +167,8 @@ module tb_biquad_rnm;
       if (!(finite4(known_bpp, known_bpn, known_lpp, known_lpn) && finite4(low_bpp, low_bpn, low_lpp, low_lpn) &&
             finite4(high_bpp, high_bpn, high_lpp, high_lpn) && finite4(seed1_bpp, seed1_bpn, seed1_lpp, seed1_lpn) &&
             finite4(again_bpp, again_bpn, again_lpp, again_lpn) && finite4(seed2_bpp, seed2_bpn, seed2_lpp, seed2_lpn) &&
-            finite4(low5_bpp, low5_bpn, low5_lpp, low5_lpn) && finite4(high5_bpp, high5_bpn, high5_lpp, high5_lpn))) begin
+            finite4(low5_bpp, low5_bpn, low5_lpp, low5_lpn) && finite4(high5_bpp, high5_bpn, high5_lpp, high5_lpn) &&
+            finite4(double_bpp, double_bpn, double_lpp, double_lpn))) begin
         if (bad == 0) $display("first output that is not finite at t = %e", t);
         bad++;
       end
@@ -179,6 +196,26 @@ module tb_biquad_rnm;
         if ((vbp < 0.0 ? -vbp : vbp) > peak) peak = (vbp < 0.0 ? -vbp : vbp);
       end
       previous = vbp;
+
+      // the same for the doubled capacitances, over twice the time
+      vbp2 = double_bpp - double_bpn;
+      if (t > RING_START && t < RING_STOP_2C) begin
+        if ((previous2 < 0.0) != (vbp2 < 0.0)) begin
+          crossing2 = t - dt + dt * previous2 / (previous2 - vbp2);
+          if (crossings2 == 0) begin
+            first_crossing2 = crossing2;
+          end else begin
+            if (peaks2 == 0) first_peak2 = peak2;
+            last_peak2 = peak2;
+            peaks2++;
+          end
+          last_crossing2 = crossing2;
+          crossings2++;
+          peak2 = 0.0;
+        end
+        if ((vbp2 < 0.0 ? -vbp2 : vbp2) > peak2) peak2 = (vbp2 < 0.0 ? -vbp2 : vbp2);
+      end
+      previous2 = vbp2;
 
       // fundamental and third harmonic over whole periods
       if (n >= window_first && n < window_first + window_count) begin
@@ -251,8 +288,17 @@ module tb_biquad_rnm;
              G / (2.0 * PI * C), 100.0 * (f0 / f0_exact - 1.0));
     $display("ring-down: Q %.6f, exact %.6f, error %.5f %%", q, q_exact, 100.0 * (q / q_exact - 1.0));
     check(crossings >= 20 && peaks >= 19, "ring-down: enough zero crossings");
-    check(wd / (2.0 * PI) < fd_exact * 1.002 && wd / (2.0 * PI) > fd_exact * 0.998, "ring-down: frequency within 0.2 %");
-    check(q < q_exact * 1.01 && q > q_exact * 0.99, "ring-down: Q within 1 %");
+    check(wd / (2.0 * PI) < fd_exact * 1.001 && wd / (2.0 * PI) > fd_exact * 0.999, "ring-down: frequency within 0.1 %");
+    check(f0 < f0_exact * 1.001 && f0 > f0_exact * 0.999, "ring-down: f0 within 0.1 %");
+    check(q < q_exact * 1.001 && q > q_exact * 0.999, "ring-down: Q within 0.1 %");
+
+    wd2 = PI * (crossings2 - 1) / (last_crossing2 - first_crossing2);
+    sigma2 = $ln(last_peak2 / first_peak2) / ((peaks2 - 1) * PI / wd2);
+    f02 = $sqrt(wd2 * wd2 + sigma2 * sigma2) / (2.0 * PI);
+    q2 = $sqrt(wd2 * wd2 + sigma2 * sigma2) / (-2.0 * sigma2);
+    $display("doubled c: %0d crossings, f0 %.7e Hz, %.6f of the known case's, Q %.6f", crossings2, f02, f02 / f0, q2);
+    check(crossings2 >= 20 && f02 / f0 < 0.5005 && f02 / f0 > 0.4995, "doubled c: f0 halves within 0.1 %");
+    check(q2 < q * 1.001 && q2 > q * 0.999, "doubled c: Q unchanged within 0.1 %");
     lp_gain = (known_lpp - known_lpn) / STEP;
     $display("step: lp settles to %.6f of the step", lp_gain);
     check(lp_gain < 1.005 && lp_gain > 0.995, "step: lp settles to +1 times the step within 0.5 %");
