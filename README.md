@@ -39,7 +39,7 @@ Rows still missed are in signoff/pending. The drawn integrator's own row, integ_
 signoff/integ.toml`, which CI runs; it is not repeated here.
 
 <!-- results: begin -->
-Run: closing run 1 of issue 13 (signoff run signoff/biquad.toml in the working tree of 760e15c), from build/signoff/biquad/spec/table.md.
+Run: closing run 1 of issue 15 (signoff run signoff/biquad.toml and signoff/integ.toml in the working tree of 7762719), from build/signoff/biquad/spec/table.md.
 
 | row | limit | worst | where | least | greatest | margin | from |
 |---|---|---|---|---|---|---|---|
@@ -61,10 +61,10 @@ Run: closing run 1 of issue 13 (signoff run signoff/biquad.toml in the working t
 | function_nominal_q | 9..11 | 10.017 | tt | 10.017 | 10.017 | +8.9 % | schematic leaves, extracted integ |
 | function_tuned_f0 | 0.99..1.01 MHz | 1.0007 | ss_hot | 0.99964 | 1.0007 | +0.9 % | schematic leaves, extracted integ |
 | function_tuned_q | 9..11 | 10.045 | ff_cold | 9.9994 | 10.045 | +8.7 % | schematic leaves, extracted integ |
-| model_f0 | ≤ 2 % | 0.9182 | ff_hot | 0.1072 | 0.9182 | +54.1 % | model against schematic leaves, extracted integ |
+| model_f0 | ≤ 2 % | 0.9178 | ff_hot | 0.123 | 0.9178 | +54.1 % | model against schematic leaves, extracted integ |
 | f0_reach_2mhz (stretch) | ≥ 2 MHz | 1.4349 | ss_cold | 1.4349 | 1.4349 | -28.3 % | schematic leaves, extracted integ |
-| dynamic_range (stretch) | ≥ 60 dB | 55.93 | ff_hot | 55.93 | 64.6 | -6.8 % | model against schematic leaves, extracted integ |
-| model_q | ≤ 5 % | 1.079 | tt | 1.079 | 1.079 | +78.4 % | model against schematic leaves, extracted integ |
+| dynamic_range (stretch) | ≥ 60 dB | 60.12 | ff_hot | 60.12 | 63.56 | +0.2 % | model against schematic leaves, extracted integ |
+| model_q | ≤ 5 % | 1.104 | tt | 1.104 | 1.104 | +77.9 % | model against schematic leaves, extracted integ |
 | q_vpmax | ≤ 40 | 30.79 | ff_hot | 25.689 | 30.79 | +23.0 % | schematic leaves, extracted integ |
 | im3 | ≤ -40 dBc | -31.313 | ss_cold | -36.948 | -31.313 | -21.7 % | schematic leaves, extracted integ |
 | tune_vc_margin | 0.5..1.3 V | 1.1111 | ss_hot | 0.59222 | 1.1111 | +14.5 % | schematic leaves, extracted integ |

@@ -71,7 +71,7 @@ from transistors with the extracted integrator, from the schematic integrator (t
 specification sets them) or from the extracted integrator alone.
 
 <!-- characteristics: begin -->
-Run: closing run 1 of issue 13 (signoff run of both configurations in the working tree of 760e15c). min and max are over the corners (or mismatch samples) that each row runs at; typ is tt.
+Run: closing run 1 of issue 15 (signoff run signoff/biquad.toml and signoff/integ.toml in the working tree of 7762719). min and max are over the corners (or mismatch samples) that each row runs at; typ is tt.
 
 | parameter | row | limit | min | typ | max | at | source |
 |---|---|---|---|---|---|---|---|
@@ -93,10 +93,10 @@ Run: closing run 1 of issue 13 (signoff run of both configurations in the workin
 | Q of the whole circuit at the published V_C and V_P, from its transient ringing | function_nominal_q | 9..11 | 10.02 | 10.02 | 10.02 | tt | transistors, extracted integ |
 | f0 of the whole circuit tuned at its corner, from its transient ringing | function_tuned_f0 | 0.99..1.01 MHz | 0.9996 | 0.9999 | 1.001 | tt, ss_cold, ss_hot, ff_cold, ff_hot | transistors, extracted integ |
 | Q of the whole circuit tuned at its corner, from its transient ringing | function_tuned_q | 9..11 | 9.999 | 10.02 | 10.04 | tt, ss_cold, ss_hot, ff_cold, ff_hot | transistors, extracted integ |
-| model against transistors on f0, worst of V_C = 0.5, 0.9 and 1.3 V | model_f0 | ≤ 2 % | 0.1072 | 0.2139 | 0.9182 | tt, ss_cold, ss_hot, ff_cold, ff_hot | model against transistors (extracted integ) |
+| model against transistors on f0, worst of V_C = 0.5, 0.9 and 1.3 V | model_f0 | ≤ 2 % | 0.123 | 0.2297 | 0.9178 | tt, ss_cold, ss_hot, ff_cold, ff_hot | model against transistors (extracted integ) |
 | f0 at V_C = 1.4 V, 1.62 V and the slow corner | f0_reach_2mhz (stretch) | ≥ 2 MHz | 1.435 |  | 1.435 | ss_cold | transistors, extracted integ |
-| dynamic range at 1% THD, on the model | dynamic_range (stretch) | ≥ 60 dB | 55.93 | 58.46 | 64.6 | tt, ss_cold, ss_hot, ff_cold, ff_hot | model against transistors (extracted integ) |
-| model against transistors on Q, worst of V_C = 0.5, 0.9 and 1.3 V at the V_P for Q = 5, 10 and 20 | model_q | ≤ 5 % | 1.079 | 1.079 | 1.079 | tt | model against transistors (extracted integ) |
+| dynamic range at 1% THD, on the model | dynamic_range (stretch) | ≥ 60 dB | 60.12 | 62.21 | 63.56 | tt, ss_cold, ss_hot, ff_cold, ff_hot | model against transistors (extracted integ) |
+| model against transistors on Q, worst of V_C = 0.5, 0.9 and 1.3 V at the V_P for Q = 5, 10 and 20 | model_q | ≤ 5 % | 1.104 | 1.104 | 1.104 | tt | model against transistors (extracted integ) |
 | largest Q with V_P at the supply, at V_C = 0.4 V, the tuned V_C and 1.4 V: far from oscillation | q_vpmax | ≤ 40 | 25.69 | 28.59 | 30.79 | tt, ss_cold, ss_hot, ff_cold, ff_hot | transistors, extracted integ |
 | third-order intermodulation of two tones at f0 - 20 kHz and f0 + 20 kHz, 300 mVpp envelope at BP: Q must not follow the envelope | im3 | ≤ -40 dBc | -36.95 | -36.42 | -31.31 | tt, ss_cold, ss_hot, ff_cold, ff_hot | transistors, extracted integ |
 | the V_C for 1 MHz keeps 0.1 V from each end of the tuning window, for the crossings and the extracted capacitance | tune_vc_margin | 0.5..1.3 V | 0.5922 | 0.791 | 1.111 | tt, ss_cold, ss_hot, ff_cold, ff_hot | transistors, extracted integ |
