@@ -528,3 +528,11 @@ corner named, from the block benches (benches/blocks/) or the biquad benches (be
    the schematic ota's (lower by about a fifth) the model reads 1.86 and 4.57 dB high. The drawn ota alone, in
    a copy of integ_ota.sp with a 1 MHz tone, does grow its lag by 2.0 mrad at 0.1 V and 4.0 mrad at 0.15 V
    (1.54 and 3.0 for the schematic ota), as its KT says; why the loop shows less is open.
+3. **At tt the model puts im3 on the lag's growth, not on the static terms.** With the model of note 2 on the
+   parameter file of closing run 1 of issue 15 at tt (scratch copies, not committed): K3 and K5 at zero leave
+   IM3 at -36.2 dBc (-36.1 with them), KT at zero gives -42.6 and KT at half -42.3 dBc. So the lag's change
+   with the envelope holds im3 above -40 at tt, and halving it would clear the row there; the model was not
+   checked against the transistors at the other corners. In the ota block bench at tt the lag's change at
+   150 mV falls from 2.07 to 0.45 mrad with MPD and MT2 at L 0.5 (W 1.25), and to 1.73 mrad with MQD and MQM at
+   L 0.5 (W 0.42): the squarer's copy is the slow path, as the first pass found (note 6 of the leaf cells);
+   MT2 at L 0.5 doubles the tail's g_ds, which the common-mode ring cannot take.
