@@ -535,4 +535,5 @@ corner named, from the block benches (benches/blocks/) or the biquad benches (be
    checked against the transistors at the other corners. In the ota block bench at tt the lag's change at
    150 mV falls from 2.07 to 0.45 mrad with MPD and MT2 at L 0.5 (W 1.25), and to 1.73 mrad with MQD and MQM at
    L 0.5 (W 0.42): the squarer's copy is the slow path, as the first pass found (note 6 of the leaf cells);
-   MT2 at L 0.5 doubles the tail's g_ds, which the common-mode ring cannot take.
+   MT2 at L 0.5 would raise the g_ds of the tail device that already carries most of g_cm (fourth pass), which
+   the common-mode ring cannot take; not run in the biquad.
