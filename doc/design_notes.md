@@ -537,3 +537,11 @@ corner named, from the block benches (benches/blocks/) or the biquad benches (be
    L 0.5 (W 0.42): the squarer's copy is the slow path, as the first pass found (note 6 of the leaf cells);
    MT2 at L 0.5 would raise the g_ds of the tail device that already carries most of g_cm (fourth pass), which
    the common-mode ring cannot take; not run in the biquad.
+   The transistors do not bear the model out. A faster squarer copy that leaves the tail alone, MQD and MQM at
+   L 0.5 (W 0.42) with MQM at 8 units and MPD at 4 (the same copy ratio, MPD's current doubled), cut the lag's
+   change at 150 mV from 2.07 to 0.91 mrad and the ota's THD at 150 mV from 0.316 to 0.225 % (block bench, tt),
+   and left the ring at ss_cold as it was (0.51, 0.59, 0.70); but im3 in the biquad (schematic integrator, a copy
+   of the netlist) moved by about 1 dB only: -37.8 against -36.7 dBc at tt, -32.5 against -31.3 at ss_cold and
+   -33.3 against -32.2 at ff_cold (MQD and MQM at L 0.5 alone: -36.9, -32.2, -32.6). So the model overstates
+   what the lag's growth does in the loop, as its THD at 300 and 600 mVpp does (note 2), and its IM3 at tt
+   agrees for a reason not found yet. Not kept: 1 dB does not bring the row within reach, for a redraw.
