@@ -1,5 +1,7 @@
 * im3 of two tones at the bp output
-.param va=1m vb=1m
+.param va=1m vb=1m envelope=0.3
+* control sees envelope through .csparam, which takes the last .param of that name
+.csparam envelope={envelope}
 .include lib/fixture.spice
 xdut vdd 0 iref vc vp inp inn bpp bpn lpp lpn vcm biquad
 vipa inp_s ipb dc {vi_cm} ac 0.5 sin({vi_cm} {va/2} 0.98meg 12u)
@@ -23,18 +25,20 @@ set s_hi = $s_vdd
 echo "vc_v = $s_vc"
 echo "vp_v = $s_vp"
 
-* tones for 75 mV peak each, a 300 mVpp envelope
+* tones for a quarter of the envelope each at the output: 75 mV peak each for the row's 300 mVpp
 * m_h is still the ac response at the found V_C and V_P, from the last run of search_q.inc
 let m_mag = mag(m_h)
 meas ac m_ga find m_mag at=0.98e6
 meas ac m_gb find m_mag at=1.02e6
-let m_a = 0.075 / m_ga
-let m_b = 0.075 / m_gb
+let m_a = envelope / 4 / m_ga
+let m_b = envelope / 4 / m_gb
+let m_aim = envelope * 1e3
+set s_envaim = "$&m_aim"
 set s_a = "$&m_a"
 set s_b = "$&m_b"
 
 * rescale both tones from a supply ramp
-* compression lowers the envelope, so the tones are scaled until it lies within 1 % above 300 mVpp; the
+* compression lowers the envelope, so the tones are scaled until it lies within 1 % above its aim; the
 * ring-up (Q/(pi f0) = 3.2 us) from the tones' start at 12 us has settled by 35 us
 alterparam ramp = 1
 set s_passes = 5
@@ -51,7 +55,7 @@ if $s_landed = 1
   set wr_vecnames
   wrdata two.dat vbp
 else
-  echo "no envelope within 300.5..303 mVpp in $s_passes passes"
+  echo "no envelope within 1 % above $s_envaim mVpp in $s_passes passes"
 end
 .endc
 .end

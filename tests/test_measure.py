@@ -483,6 +483,18 @@ def test_envelope_lands_from_either_side_and_under_compression(tmp_path):
     assert got["landed_short"] == 0
     assert got["passes_short"] == 1
     assert got["env_short"] < 300
+    # another aim lands within 1 % above it, not above 300 mVpp
+    assert got["landed_half"] == 1
+    assert 150.25 <= got["env_half"] <= 151.5
+    assert got["va_half"] == pytest.approx(0.15075 / 4 / 0.9270, rel=2e-3)
+    assert got["passes_half"] == 2
+
+
+def test_envelope_without_an_aim_fails(tmp_path):
+    text = (CASES / "tones_envelope.sp").read_text().replace("set s_envaim = 300\n", "")
+    (tmp_path / "no_aim.sp").write_text(text.replace("../../benches/lib/", str(ROOT / "benches" / "lib") + "/"))
+    done = subprocess.run(["ngspice", "-b", "no_aim.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert "s_envaim: no such variable" in done.stdout + done.stderr
 
 
 def test_envelope_without_a_pass_count_fails(tmp_path):

@@ -11,11 +11,19 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "tools")
 import records_transistor as records  # noqa: E402
 
 
-def deck(corner, swing=None):
+def deck(corner, swing=None, envelope=None):
+    """A deck as signoff sim writes it: thd's and im3's own defaults, then the value of --at, if any, last."""
     text = f"* run at {corner}, 1.8 V, 27 C\n.param vdd=1.8\n"
     if swing is not None:
         text += f".param swing={swing}\n.param vi_amp=1m swing=0.31\n.csparam swing={{swing}}\n"
-    return text + ".control\n.endc\n" + (f".param swing={swing}\n" if swing is not None else "")
+    else:
+        text += ".param va=1m vb=1m envelope=0.3\n.csparam envelope={envelope}\n"
+    text += ".control\n.endc\n"
+    if swing is not None:
+        text += f".param swing={swing}\n"
+    if envelope is not None:
+        text += f".param envelope={envelope}\n"
+    return text
 
 
 def make_run(folder, deck_text, log, post):
@@ -32,9 +40,11 @@ def thd_run(sim, swing, thd, corner="tt", post=True):
              f"thd_pct = {thd}\nvbp_mvpp = {swing * 1000 + 2:g}\n" if post else None)
 
 
-def im3_run(sim, dbc=-38.3):
-    make_run(sim / "spec" / "im3" / "tt", deck("tt"), "vc_v = 0.818\nvp_v = 0.853\nvin_mvpp = 31.5\n",
-             f"im3_dbc = {dbc}\nvbp_mvpp = 299.1\n")
+def im3_run(sim, dbc=-38.3, envelope=None):
+    """The row's bench im3 at its own 300 mVpp, or ds_im3 at the envelope given."""
+    where = sim / "spec" / ("im3" if envelope is None else "ds_im3") / ("tt" if envelope is None else f"tt_envelope_{envelope}")
+    make_run(where, deck("tt", envelope=envelope), "vc_v = 0.818\nvp_v = 0.853\nvin_mvpp = 31.5\n",
+             f"im3_dbc = {dbc}\nvbp_mvpp = {(envelope or 0.3) * 1000 + 1:g}\n")
 
 
 def rows(text):
@@ -42,30 +52,46 @@ def rows(text):
 
 
 def test_known_answer(tmp_path):
-    thd, im3 = tmp_path / "biquad.sim.ds_thd", tmp_path / "biquad.sim.im3"
+    thd, im3, ds = tmp_path / "biquad.sim.ds_thd", tmp_path / "biquad.sim.im3", tmp_path / "biquad.sim.ds_im3"
     thd_run(thd, 0.6, 0.9)
     thd_run(thd, 0.15, 0.02)
     im3_run(im3)
-    text = records.table([im3, thd], "tt", "run 5")
+    im3_run(ds, -47.5, envelope=0.15)
+    text = records.table([im3, thd, ds], "tt", "run 5")
     assert text.splitlines()[0] == "record,amplitude_mvpp,figure,value,unit,run"
     found = {(row["record"], row["amplitude_mvpp"], row["figure"]): (row["value"], row["unit"], row["run"])
              for row in rows(text)}
-    assert len(found) == 15
+    assert len(found) == 20
     assert found[("thd", "150", "thd_pct")] == ("0.02", "%", "run 5")
     assert found[("thd", "600", "thd_pct")] == ("0.9", "%", "run 5")
     assert found[("thd", "600", "vbp_mvpp")] == ("602", "mVpp", "run 5")
     assert found[("thd", "150", "vin_mvpp")] == ("15", "mVpp", "run 5")
     assert found[("im3", "300", "im3_dbc")] == ("-38.3", "dBc", "run 5")
     assert found[("im3", "300", "vc_v")] == ("0.818", "V", "run 5")
+    assert found[("im3", "150", "im3_dbc")] == ("-47.5", "dBc", "run 5")
+    assert found[("im3", "150", "vbp_mvpp")] == ("151", "mVpp", "run 5")
     order = [(row["record"], row["amplitude_mvpp"]) for row in rows(text)]
     assert order == sorted(order, key=lambda item: (item[0], float(item[1])))
 
 
-def test_swing_is_the_last_one_given(tmp_path):
-    assert records.swing_of(".param swing=0.3\n.param vi_amp=1m swing=0.31\n.param swing=0.6\n") == 0.6
-    assert records.swing_of(".param vi_amp=1m swing=0.31\n") == 0.31
+def test_swing_and_envelope_are_the_last_ones_given(tmp_path):
+    assert records.parameter_of(".param swing=0.3\n.param vi_amp=1m swing=0.31\n.param swing=0.6\n", "swing") == 0.6
+    assert records.parameter_of(".param vi_amp=1m swing=0.31\n", "swing") == 0.31
+    assert records.parameter_of(deck("tt", envelope=0.15), "envelope") == 0.15
+    assert records.parameter_of(deck("tt"), "envelope") == 0.3
     with pytest.raises(records.RecordsError):
-        records.swing_of(".param vi_amp=1m\n.csparam swing={swing}\n")
+        records.parameter_of(".param vi_amp=1m\n.csparam swing={swing}\n", "swing")
+    with pytest.raises(records.RecordsError):
+        records.parameter_of(deck("tt", swing=0.3), "envelope")
+
+
+def test_an_envelope_in_two_runs_is_refused(tmp_path):
+    # the row's im3 at 300 mVpp and ds_im3 at the same envelope are one record twice
+    im3, ds = tmp_path / "im3", tmp_path / "ds"
+    im3_run(im3)
+    im3_run(ds, envelope=0.3)
+    with pytest.raises(records.RecordsError, match="two runs"):
+        records.table([im3, ds], "tt", "run 5")
 
 
 def test_refuses_a_failed_or_missing_run(tmp_path):

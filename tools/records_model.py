@@ -34,6 +34,24 @@ def at_swing(swings, values, swing, log_values=True):
     return float(np.interp(math.log(swing), np.log(swings), values))
 
 
+def compression_point(inputs, swings, gains_db, drop=1.0):
+    """(input, swing) where the gain first falls drop dB below the smallest tone's, on a sweep whose input
+    rises: linear in dB against log input between the two samples about that crossing. A gain that rises
+    first, as the model's does, is passed over; a sweep that never falls that far fails."""
+    inputs, swings, gains = (np.asarray(x, float) for x in (inputs, swings, gains_db))
+    if len(inputs) < 2 or np.any(np.diff(inputs) <= 0) or np.any(inputs <= 0) or np.any(swings <= 0):
+        raise MeasureError("the sweep's input does not rise")
+    if not (inputs.shape == swings.shape == gains.shape) or not np.all(np.isfinite(gains)):
+        raise MeasureError("the sweep's gains are not one finite value a tone")
+    below = np.nonzero(gains <= -drop)[0]
+    if len(below) == 0 or below[0] == 0:
+        raise MeasureError(f"the gain never falls {drop:g} dB below the smallest tone's inside the sweep")
+    k = below[0]
+    u = (-drop - gains[k - 1]) / (gains[k] - gains[k - 1])
+    at = lambda x: math.exp(math.log(x[k - 1]) + u * (math.log(x[k]) - math.log(x[k - 1])))
+    return at(inputs), at(swings)
+
+
 def db_apart(model, transistor, unit):
     """How far the model is from the transistors in dB: the ratio of two THDs in %, or the difference of two
     figures already in dBc; positive when the model reads higher."""
@@ -115,6 +133,10 @@ def main(argv=None):
                           f"{20 * math.log10(gain / small):.4g}", "dB", args.run])
         for amp, pp, im3 in pairs:
             out.writerow(["im3", f"{4e3 * amp:.5g}", f"{1e3 * pp:.5g}", "im3_dbc", f"{im3:.5g}", "dBc", args.run])
+        # the 1 dB compression point of the amplitude sweep
+        vin, vout = compression_point([2 * row[0] for row in tones], [row[1] for row in tones],
+                                      [20 * math.log10(row[3] / small) for row in tones])
+        out.writerow(["p1db", f"{1e3 * vin:.5g}", f"{1e3 * vout:.5g}", "compression_db", "-1", "dB", args.run])
 
     # each transistor point against the model at the same bandpass swing
     rows = []

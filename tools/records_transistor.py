@@ -10,10 +10,9 @@ import sys
 BENCHES = {
     "ds_thd": ("thd", ("vin_mvpp", "vc_v", "vp_v"), ("thd_pct", "vbp_mvpp")),
     "im3": ("im3", ("vin_mvpp", "vc_v", "vp_v"), ("im3_dbc", "vbp_mvpp")),
+    "ds_im3": ("im3", ("vin_mvpp", "vc_v", "vp_v"), ("im3_dbc", "vbp_mvpp")),
 }
 UNITS = {"thd_pct": "%", "im3_dbc": "dBc", "vbp_mvpp": "mVpp", "vin_mvpp": "mVpp", "vc_v": "V", "vp_v": "V"}
-# the im3 bench sizes its two tones for this envelope at the bandpass output
-IM3_ENVELOPE_MVPP = 300
 COLUMNS = ["record", "amplitude_mvpp", "figure", "value", "unit", "run"]
 
 
@@ -49,11 +48,11 @@ def corner_of(deck):
     return match[1]
 
 
-def swing_of(deck):
-    """The last value given to the swing parameter, as ngspice takes it, in volts."""
-    values = re.findall(r"(?im)^\.param\b.*?\bswing\s*=\s*([0-9.eE+-]+)", deck)
+def parameter_of(deck, name):
+    """The last value given to a parameter (thd's swing, im3's envelope), as ngspice takes it, in volts."""
+    values = re.findall(rf"(?im)^\.param\b.*?\b{name}\s*=\s*([0-9.eE+-]+)", deck)
     if not values:
-        raise RecordsError("the deck sets no swing")
+        raise RecordsError(f"the deck sets no {name}")
     return float(values[-1])
 
 
@@ -72,7 +71,7 @@ def records_of(folder, corner):
         try:
             if corner_of(deck) != corner:
                 raise RecordsError(f"ran at {corner_of(deck)}, not {corner}")
-            amplitude = swing_of(deck) * 1e3 if record == "thd" else IM3_ENVELOPE_MVPP
+            amplitude = parameter_of(deck, "swing" if record == "thd" else "envelope") * 1e3
         except RecordsError as error:
             raise RecordsError(f"{run / 'run.sp'}: {error}")
         values = figures_in(run / "run.log", deck_names) | figures_in(run / "post.log", post_names)

@@ -1,5 +1,6 @@
 CORNER ?= tt
 RECORD_SWINGS ?= 0.15,0.3,0.6
+RECORD_ENVELOPES ?= 0.15,0.3
 
 .PHONY: readme integ-sim records-transistor
 
@@ -20,8 +21,8 @@ integ-sim: layout
 # so exit 1 is let through and the generator checks that every run printed its figures; exit 2 is an error
 records-transistor: netlists layout
 	@test -n "$(RUN)" || { echo "name the run: make records-transistor RUN='...'"; exit 1; }
-	rm -rf build/signoff/biquad.sim.ds_thd build/signoff/biquad.sim.im3
+	rm -rf build/signoff/biquad.sim.ds_thd build/signoff/biquad.sim.ds_im3
 	signoff sim signoff/biquad.toml ds_thd --corner tt --at swing=$(RECORD_SWINGS) -j 2 || test $$? -eq 1
-	signoff sim signoff/biquad.toml im3 --corner tt -j 1 || test $$? -eq 1
+	signoff sim signoff/biquad.toml ds_im3 --corner tt --at envelope=$(RECORD_ENVELOPES) -j 2 || test $$? -eq 1
 	python3 tools/records_transistor.py --corner tt --run "$(RUN)" --out doc/records/transistor_tt.csv \
-	  build/signoff/biquad.sim.ds_thd build/signoff/biquad.sim.im3
+	  build/signoff/biquad.sim.ds_thd build/signoff/biquad.sim.ds_im3

@@ -1,10 +1,13 @@
-* two tones scaled until the envelope of v(bpp) - v(bpn) lies within 1 % above 300 mvpp
+* two tones scaled until the envelope of v(bpp) - v(bpn) lies within 1 % above s_envaim mvpp (300 in im3)
 * s_a and s_b hold the tones (params va and vb) and keep their ratio, at most s_passes passes. the first
 * pass runs 60 us and reads one beat (25 us) from 35 us; each later pass runs 100 us and reads its last
 * 50 us, the fft's window, so the pass that lands is the record. s_env is the last envelope in mvpp,
-* s_landed 1 once one lies in 300.5..303 mvpp, since the fft's coarser grid reads up to 0.1 % lower
-* the next tone aims at 301.5 mvpp: by the envelope's ratio after the first pass, then along the secant
+* s_landed 1 once one lies in 1.0017..1.01 times the aim (300.5..303 mvpp at 300), since the fft's coarser
+* grid reads up to 0.1 % lower; the next tone aims at 1.005 times it (301.5 mvpp): by the envelope's ratio after the first pass, then along the secant
 * through the last two passes while the envelope rises with the tone, moving it at most 2 times
+let m_envlo = $s_envaim * 300.5 / 300
+let m_envhi = $s_envaim * 303 / 300
+let m_envto = $s_envaim * 301.5 / 300
 set s_landed = 0
 set s_env = 0
 set s_pass = 0
@@ -31,13 +34,13 @@ while $s_pass < $s_passes
   set s_env = "$&m_env"
   let m_pass = $s_pass + 1
   set s_pass = "$&m_pass"
-  if $s_pass > 1 and m_env >= 300.5 and m_env <= 303
+  if $s_pass > 1 and m_env >= m_envlo and m_env <= m_envhi
     set s_landed = 1
     break
   end
-  let m_next = $s_a * 301.5 / m_env
+  let m_next = $s_a * m_envto / m_env
   if $s_pass > 1 and (m_env - $s_elast) * ($s_a - $s_alast) > 0
-    let m_next = $s_a + (301.5 - m_env) * ($s_a - $s_alast) / (m_env - $s_elast)
+    let m_next = $s_a + (m_envto - m_env) * ($s_a - $s_alast) / (m_env - $s_elast)
   end
   if m_next > 2 * $s_a
     let m_next = 2 * $s_a

@@ -14,6 +14,7 @@ rb bpn 0 1
 .control
 set num_threads=1
 set s_passes = 4
+set s_envaim = 300
 foreach s_case 1 2
   set s_a = 0.05
   if $s_case = 2
@@ -44,5 +45,17 @@ set s_b = 0.0406
 echo "env_short = $s_env"
 echo "landed_short = $s_landed"
 echo "passes_short = $s_pass"
+
+* another aim, 150 mvpp, on the linear circuit: the tones land at 0.15075 / 4 / 0.9270 = 40.7 mv each
+alterparam sat = 100
+set s_passes = 4
+set s_envaim = 150
+set s_a = 0.025
+set s_b = 0.025
+.include ../../benches/lib/envelope.inc
+echo "env_half = $s_env"
+echo "landed_half = $s_landed"
+echo "passes_half = $s_pass"
+echo "va_half = $s_a"
 .endc
 .end

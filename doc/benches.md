@@ -20,7 +20,7 @@ first, last and between, and with no run or a garbled one.
 | tune | f0 at V_C = 0.4 and 1.4 V; a search of V_C for f0 = 1 MHz at the published V_P; the largest Q at V_P = vdd, with V_C at both ends of the window and at the tuned value | vc_v, f0_err_pct, f0_lo_mhz, f0_hi_mhz, q_vpmax |
 | qtune | at the published V_C, searches V_P for Q = 5, 10 and 20 | vp5_v, vp10_v, vp20_v, q5, q10, q20, f0_shift_pct, q_vdd, q_vp0 |
 | thd | tuned to 1 MHz and Q = 10, a 1 MHz tone set from the AC gain and scaled once by a first transient's swing, for 310 mVpp differential at BP | vc_v, vp_v, thd_pct, vbp_mvpp |
-| im3 | tuned as thd, two tones at 0.98 and 1.02 MHz set from the AC gain, then scaled from a supply ramp until the BP envelope lies in 300.5..303 mVpp, at most 5 passes; the pass that lands is the record, and with none the deck writes no record | vc_v, vp_v, env_mvpp, env_passes, im3_dbc, vbp_mvpp |
+| im3 | tuned as thd, two tones at 0.98 and 1.02 MHz set from the AC gain, then scaled from a supply ramp until the BP envelope lies in 300.5..303 mVpp (1.0017..1.01 times the parameter envelope, 0.3 V), at most 5 passes; the pass that lands is the record, and with none the deck writes no record | vc_v, vp_v, env_mvpp, env_passes, im3_dbc, vbp_mvpp |
 | noise | output noise at BP from 10 kHz to 10 MHz on 1000 points a decade, with each group's share | vn_uvrms, vn_thermal_uvrms, vn_flicker_uvrms |
 | cmloop | both common-mode loops broken at vpo, at V_C = 0.4 V, vc_nom and 1.4 V and V_P = 0, vp_nom and vdd | pm_deg, pm_int1_deg, pm_int2_deg, ugf_mhz |
 | biasloop | the V_C-to-current amplifier's loop at V_C = 0.4 V, vc_nom and 1.4 V | pm_deg, ugf_mhz |
@@ -82,6 +82,7 @@ point's Q on both sides.
 ## Datasheet and records benches
 
 ds_f0_vc (f0 and Q against V_C at the published V_P), ds_q_vp (f0 and Q against V_P at the published V_C),
-ds_response (BP and LP responses at the V_P for Q = 5, 10 and 20) and ds_thd (thd's bench with its swing a
-parameter) are in signoff/biquad.toml, where no row names them, so `signoff run` leaves them out; `make
-datasheet` and `make records-transistor` run them with `signoff sim`.
+ds_response (BP and LP responses at the V_P for Q = 5, 10 and 20), ds_thd (thd's bench with its swing a
+parameter) and ds_im3 (im3's bench with its envelope a parameter, `--at envelope=0.15`; the row's im3 runs the
+same deck at its default of 0.3 V) are in signoff/biquad.toml, where no row names them, so `signoff run` leaves
+them out; `make datasheet` and `make records-transistor` run them with `signoff sim`.

@@ -2,18 +2,18 @@
 
 transistor_tt.csv holds the transistor reference points against which the real-number model's long
 records are checked at the typical corner: THD of a single 1 MHz tone at three bandpass swings, and the
-third-order intermodulation of two tones at f0 - 20 kHz and f0 + 20 kHz with a 300 mVpp envelope. Both
+third-order intermodulation of two tones at f0 - 20 kHz and f0 + 20 kHz with envelopes of 150 and 300 mVpp. Both
 benches tune V_C for f0 = 1 MHz and V_P for Q = 10 first, and run the extracted integrator with the other
 leaves from their schematics.
 
 The file is generated, not edited. `make records-transistor RUN='...'` runs `signoff sim` on the
-ds_thd bench at swings of 0.15, 0.3 and 0.6 V (`--at swing=...`) and on the im3 bench, then
-tools/records_transistor.py reads the run folders (build/signoff/biquad.sim.ds_thd and
-build/signoff/biquad.sim.im3) and writes the file. The run column names the run given as RUN.
+ds_thd bench at swings of 0.15, 0.3 and 0.6 V (`--at swing=...`) and on the ds_im3 bench at envelopes of
+0.15 and 0.3 V (`--at envelope=...`), then tools/records_transistor.py reads the run folders
+(build/signoff/biquad.sim.ds_thd and build/signoff/biquad.sim.ds_im3) and writes the file. The run column names the run given as RUN.
 
 | column | meaning |
 |---|---|
-| record | thd (one tone, the ds_thd bench) or im3 (two tones, the im3 bench) |
+| record | thd (one tone, the ds_thd bench) or im3 (two tones, the ds_im3 bench, or the row's im3 bench at 300 mVpp) |
 | amplitude_mvpp | the swing the bench aims at, differential at BP; the swing reached is the figure vbp_mvpp |
 | figure | thd_pct or im3_dbc; vbp_mvpp, the swing reached; vin_mvpp, the differential input peak to peak (for im3, of the two tones' envelope); vc_v and vp_v, the tuned controls |
 | value, unit | the figure as the bench printed it, to six digits |
@@ -32,7 +32,7 @@ doc/fig_im3.png.
 
 | column (model_tt.csv) | meaning |
 |---|---|
-| record | setting (the V_C, V_P, f0 and Q of the runs), thd or im3 |
+| record | setting (the V_C, V_P, f0 and Q of the runs), thd, im3, or p1db (the 1 dB compression point of the thd sweep: where the gain first falls 1 dB below the smallest tone's, after any rise, interpolated in dB against log input) |
 | input_mvpp | the differential input, peak to peak (for im3, of the two tones' envelope) |
 | vbp_mvpp | the bandpass swing reached, differential peak to peak |
 | figure, value, unit | thd_pct, compression_db (the gain against the smallest tone's, negative when it compresses) or im3_dbc |
