@@ -5,9 +5,13 @@
 * s_landed 1 once one lies in 1.0017..1.01 times the aim (300.5..303 mvpp at 300), since the fft's coarser
 * grid reads up to 0.1 % lower; the next tone aims at 1.005 times it (301.5 mvpp): by the envelope's ratio after the first pass, then along the secant
 * through the last two passes while the envelope rises with the tone, moving it at most 2 times
+* the window and the aim as variables, which every plot sees, where a vector stays in the plot it was made in
 let m_envlo = $s_envaim * 300.5 / 300
+set s_envlo = "$&m_envlo"
 let m_envhi = $s_envaim * 303 / 300
+set s_envhi = "$&m_envhi"
 let m_envto = $s_envaim * 301.5 / 300
+set s_envto = "$&m_envto"
 set s_landed = 0
 set s_env = 0
 set s_pass = 0
@@ -34,13 +38,13 @@ while $s_pass < $s_passes
   set s_env = "$&m_env"
   let m_pass = $s_pass + 1
   set s_pass = "$&m_pass"
-  if $s_pass > 1 and m_env >= m_envlo and m_env <= m_envhi
+  if $s_pass > 1 and m_env >= $s_envlo and m_env <= $s_envhi
     set s_landed = 1
     break
   end
-  let m_next = $s_a * m_envto / m_env
+  let m_next = $s_a * $s_envto / m_env
   if $s_pass > 1 and (m_env - $s_elast) * ($s_a - $s_alast) > 0
-    let m_next = $s_a + (m_envto - m_env) * ($s_a - $s_alast) / (m_env - $s_elast)
+    let m_next = $s_a + ($s_envto - m_env) * ($s_a - $s_alast) / (m_env - $s_elast)
   end
   if m_next > 2 * $s_a
     let m_next = 2 * $s_a

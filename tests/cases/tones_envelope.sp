@@ -13,6 +13,8 @@ c1 bpp 0 {c}
 rb bpn 0 1
 .control
 set num_threads=1
+* an operating point first, as the benches' searches leave an analysis's plot current before the snippet
+op
 set s_passes = 4
 set s_envaim = 300
 foreach s_case 1 2
