@@ -111,9 +111,9 @@ Run: closing run 1 of issue 15 (signoff run signoff/biquad.toml and signoff/inte
 Each figure is made by a committed script from a named run, printed under it with its source. `make
 datasheet` remakes the transistor ones with tools/datasheet_plots.py, from `signoff sim` runs of the ds_
 benches and the noise bench: datasheet run 1 of issue 13, on the circuit of closing run 1 of issue 13 (the
-working tree of 5dd6d99). The THD and IM3 figures come from runs on the same circuit: the transistor points
-from records run 1 of issue 15 (`make records-transistor`, on 15b7a28), the model's sweeps from records run 2
-of issue 15 (`make records-model`, on d2f9ad7), which draws them with tools/records_plots.py.
+working tree of 5dd6d99). The THD and IM3 figures come from records run 3 of issue 15 on the same circuit (on
+3c60190): the transistor points from `make records-transistor`, the model's sweeps from `make records-model`,
+which draws them with tools/records_plots.py.
 
 ![BP and LP magnitude at Q = 5, 10 and 20](fig_response.png)
 
@@ -138,14 +138,16 @@ the extracted integrator, tt (bench noise).
 
 THD and gain change against BP swing for a 1 MHz tone at Q = 10: the model's amplitude sweep (line) and the
 transistors at three swings (points, bench ds_thd). doc/records/model_vs_transistor.csv holds the
-comparison (records run 2 of issue 15): within 0.2 dB at 150 mVpp, the model 3.6 and 4.7 dB high at 300 and 600
-mVpp. The model's gain rises with the swing, by about 2 dB near 550 mVpp, and falls beyond; the transistors',
-against 150 mVpp, is 0.35 dB up at 298 mVpp and 0.69 dB down at 586 mVpp (bench ds_thd).
+comparison (records run 3 of issue 15): within 0.2 dB at 150 mVpp, the model 3.6 and 4.7 dB high at 300 and 600
+mVpp. The model's gain rises with the swing, by about 2 dB near 550 mVpp, and falls beyond: its 1 dB compression
+point lies at 646 mVpp at BP (80 mVpp in); the transistors', against 150 mVpp, is 0.35 dB up at 298 mVpp and 0.69
+dB down at 586 mVpp (bench ds_thd).
 
 ![IM3 against envelope](fig_im3.png)
 
-IM3 of two tones at f0 ± 20 kHz against their envelope at BP: the model (line) and the transistors at
-300 mVpp (point, bench im3); the model reads 0.3 dB high there (records run 2 of issue 15).
+IM3 of two tones at f0 ± 20 kHz against their envelope at BP: the model (line) and the transistors at 150
+and 300 mVpp (points, bench ds_im3): -42.3 and -36.4 dBc, the model 1.5 dB lower and 0.3 dB higher (records run
+3 of issue 15).
 
 ![layout of the integrator](integ_layout.png)
 

@@ -545,3 +545,11 @@ corner named, from the block benches (benches/blocks/) or the biquad benches (be
    -33.3 against -32.2 at ff_cold (MQD and MQM at L 0.5 alone: -36.9, -32.2, -32.6). So the model overstates
    what the lag's growth does in the loop, as its THD at 300 and 600 mVpp does (note 2), and its IM3 at tt
    agrees for a reason not found yet. Not kept: 1 dB does not bring the row within reach, for a redraw.
+4. **The records checked IM3 at one envelope only.** The issue asks for two. Fix: im3's deck takes its envelope
+   as a parameter (0.3 V for the row, as before: the row's figure at tt is the same, -36.423 dBc), a bench
+   ds_im3 runs it at `--at envelope=0.15,0.3`, and the model's records add the 1 dB compression point of the
+   amplitude sweep. On the way, envelope.inc's window, kept as vectors, was lost when the first transient made
+   its own plot; it is kept as variables now, and its test deck leaves an analysis's plot current first, so
+   that the old form fails there. Records run 3 of issue 15 (on 3c60190): transistors -42.3 and -36.4 dBc at
+   150.7 and 300.5 mVpp, the model -43.9 and -36.1 dBc (1.5 dB low, 0.3 dB high); THD as in run 2; the model's
+   gain first falls 1 dB at 646 mVpp at BP (80 mVpp in).
