@@ -553,3 +553,12 @@ corner named, from the block benches (benches/blocks/) or the biquad benches (be
    that the old form fails there. Records run 3 of issue 15 (on 3c60190): transistors -42.3 and -36.4 dBc at
    150.7 and 300.5 mVpp, the model -43.9 and -36.1 dBc (1.5 dB low, 0.3 dB high); THD as in run 2; the model's
    gain first falls 1 dB at 646 mVpp at BP (80 mVpp in).
+5. **CI's processor time grew past 100 minutes with the machine, not with the benches.** `.ci/run` in fresh
+   clones with an empty HOME, on all eight cores: 4c50d58 took 1082 s and 120.0 processor minutes (other
+   simulations ran beside its first minutes), 7ca70e8 took 1238 s and 134.8 (user 133.2, system 1.6) on an idle
+   machine; the last session's 5b14125 took 772 s and 84. This pass added three model instances to the model's
+   testbench and no simulation to the sign-off. The same scratch deck (the ring probe at ss_cold) ran in 27.5 s
+   at 09:05 and in 41.7 s at 12:10 on the same idle machine, so the machine ran about 1.5 times slower. The
+   target of 100 processor minutes is not shown met and stays in signoff/pending. Seen on the way: ngspice's
+   KLU solver (`.option klu`) ran that deck in 36.9 s against 43.6 s with the sparse one, with the ring's
+   figures equal to five digits; not tried on the sign-off.

@@ -61,7 +61,7 @@ notes, fourth pass.
 | S10 | the integrator's own bench ran on ideal sinks, unloaded, from a plain operating point | medium | the bias cell, an ota and a follower pair as load, the pseudo-transient operating point, the bench's own DC servo | integ_thd at five corners (signoff/integ.toml) |
 | S11 | the layout script held a small router with short names | low | an explicit table of each row's tracks and each net's spine, whole-word names, constants explained | the layout picture; LVS and DRC |
 | S12 | comments and documents that no longer matched | low | bias M30's comment, the cmfb's and ota's wiring notes, benches.md's integ bench, the pending entries, each from a run | reading |
-| S13 | CI near its 30 minutes before the model bench | medium | with the model bench in: `.ci/run` in a fresh clone with an empty HOME took 1050 s and 95.0 processor minutes on six cores (9c42e13) and 2933 s and 94.7 processor minutes on two cores (555e09e); a six-core run beside other simulations read 101 processor minutes. Kept: im3's envelope and thd's shorter first pass; a shared operating point for cmloop does not hold in ngspice (design notes, fourth pass) | CI time in the closing note |
+| S13 | CI near its 30 minutes before the model bench | medium | with the model bench in: `.ci/run` in a fresh clone with an empty HOME took 1050 s and 95.0 processor minutes on six cores (9c42e13) and 2933 s and 94.7 processor minutes on two cores (555e09e); a six-core run beside other simulations read 101 processor minutes. Kept: im3's envelope and thd's shorter first pass; a shared operating point for cmloop does not hold in ngspice (design notes, fourth pass) | CI time in the closing note; in the fifth pass 1238 s and 134.8 processor minutes on 7ca70e8 (eight cores, idle), on a machine that ran a fixed scratch deck 1.5 times slower than in the morning; the 100-minute target stays open in signoff/pending (design notes, fifth pass, note 5) |
 
 ## Crossings
 
