@@ -559,6 +559,8 @@ corner named, from the block benches (benches/blocks/) or the biquad benches (be
    machine; the last session's 5b14125 took 772 s and 84. This pass added three model instances to the model's
    testbench and no simulation to the sign-off. The same scratch deck (the ring probe at ss_cold) ran in 27.5 s
    at 09:05 and in 41.7 s at 12:10 on the same idle machine, so the machine ran about 1.5 times slower. The
-   target of 100 processor minutes is not shown met and stays in signoff/pending. Seen on the way: ngspice's
-   KLU solver (`.option klu`) ran that deck in 36.9 s against 43.6 s with the sparse one, with the ring's
-   figures equal to five digits; not tried on the sign-off.
+   target of 100 processor minutes is not shown met and stays in signoff/pending. Tried outside the tree:
+   ngspice's KLU solver (`.option klu` in a copy of the fixture) ran the scratch deck in 36.9 s against 43.6 s
+   with the sparse solver, and thd, cmloop and tuned at tt (`signoff sim`, extracted integrator) in 136.3,
+   158.5 and 121.6 s of processor time against 139.6, 158.2 and 144.2 s, each with the same printed figures:
+   about 6 % over those three, not kept for so little.
