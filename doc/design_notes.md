@@ -553,13 +553,16 @@ corner named, from the block benches (benches/blocks/) or the biquad benches (be
    that the old form fails there. Records run 3 of issue 15 (on 3c60190): transistors -42.3 and -36.4 dBc at
    150.7 and 300.5 mVpp, the model -43.9 and -36.1 dBc (1.5 dB low, 0.3 dB high); THD as in run 2; the model's
    gain first falls 1 dB at 646 mVpp at BP (80 mVpp in).
-5. **CI's processor time grew past 100 minutes with the machine, not with the benches.** `.ci/run` in fresh
+5. **CI's processor time is past 100 minutes, and the machine's speed moves it by a third.** `.ci/run` in fresh
    clones with an empty HOME, on all eight cores: 4c50d58 took 1082 s and 120.0 processor minutes (other
    simulations ran beside its first minutes), 7ca70e8 took 1238 s and 134.8 (user 133.2, system 1.6) on an idle
    machine; the last session's 5b14125 took 772 s and 84. This pass added three model instances to the model's
    testbench and no simulation to the sign-off. The same scratch deck (the ring probe at ss_cold) ran in 27.5 s
-   at 09:05 and in 41.7 s at 12:10 on the same idle machine, so the machine ran about 1.5 times slower. The
-   target of 100 processor minutes is not shown met and stays in signoff/pending. Tried outside the tree:
+   at 09:05 and in 41.7 s at 12:10 on the same idle machine, so the machine ran about 1.5 times slower; at
+   13:01 it ran it in 28.5 s, and 3c420f1 took 978 s and 109.8 processor minutes. Of the rise from the last
+   session's 84, this pass's code holds little: `make model-test` took 107.7 s of user time against 93.0 s
+   for 5b14125's, measured one after the other; the rest was not found. The target of 100 processor minutes
+   is not met and stays in signoff/pending. Tried outside the tree:
    ngspice's KLU solver (`.option klu` in a copy of the fixture) ran the scratch deck in 36.9 s against 43.6 s
    with the sparse solver, and thd, cmloop and tuned at tt (`signoff sim`, extracted integrator) in 136.3,
    158.5 and 121.6 s of processor time against 139.6, 158.2 and 144.2 s, each with the same printed figures:
