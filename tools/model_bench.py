@@ -104,7 +104,8 @@ def transconductance(v, i, g, span=0.25):
     """K3, K5 and IMAX of a static transfer i(v): K3 and K5 from a least-squares fit of its odd part over the
     sweep's points in 0 < v <= span by i = g0 v (1 - K3 v^2 - K5 v^4), relative to the fit's own slope g0, so
     that the small-signal transconductance g (from AC) enters only as a check that g0 is the same gain (within
-    20 %: the two part by up to 10 % at the lowest IB at the cold corners); IMAX half the span of i. A single point read as a cubic would take the fifth order for the third."""
+    20 %: the two part by up to 10 % at the lowest IB at the cold corners); IMAX half the span of i. A single
+    point read as a cubic would take the fifth order for the third."""
     v, i = np.asarray(v, float), np.asarray(i, float)
     if len(v) < 5 or v.shape != i.shape or np.any(np.diff(v) <= 0) or v[0] > -span or v[-1] < span:
         raise MeasureError(f"the sweep must rise through +-{span} V")

@@ -3,8 +3,9 @@
 * pass runs 60 us and reads one beat (25 us) from 35 us; each later pass runs 100 us and reads its last
 * 50 us, the fft's window, so the pass that lands is the record. s_env is the last envelope in mvpp,
 * s_landed 1 once one lies in 1.0017..1.01 times the aim (300.5..303 mvpp at 300), since the fft's coarser
-* grid reads up to 0.1 % lower; the next tone aims at 1.005 times it (301.5 mvpp): by the envelope's ratio after the first pass, then along the secant
-* through the last two passes while the envelope rises with the tone, moving it at most 2 times
+* grid reads up to 0.1 % lower; the next tone aims at 1.005 times it (301.5 mvpp): by the envelope's ratio
+* after the first pass, then along the secant through the last two passes while the envelope rises with the
+* tone, moving it at most 2 times
 * the window and the aim as variables, which every plot sees, where a vector stays in the plot it was made in
 let m_envlo = $s_envaim * 300.5 / 300
 set s_envlo = "$&m_envlo"
