@@ -1,8 +1,11 @@
 CORNER ?= tt
 RECORD_SWINGS ?= 0.15,0.3,0.6
 RECORD_ENVELOPES ?= 0.15,0.3
+MC_SAMPLES ?= 200
+MC_JOBS ?= 4
+MC_SIM = signoff sim signoff/biquad.toml mc --corner ss_cold --samples $(MC_SAMPLES)
 
-.PHONY: readme integ-sim records-transistor
+.PHONY: readme integ-sim records-transistor records-mc
 
 # the readme's results table from the last whole sign-off: make readme RUN='closing run 4 of issue 7'
 readme:
@@ -26,3 +29,13 @@ records-transistor: netlists layout
 	signoff sim signoff/biquad.toml ds_im3 --corner tt --at envelope=$(RECORD_ENVELOPES) -j 2 || test $$? -eq 1
 	python3 tools/records_transistor.py --corner tt --run "$(RUN)" --out doc/records/transistor_tt.csv \
 	  build/signoff/biquad.sim.ds_thd build/signoff/biquad.sim.ds_im3
+
+# the long mismatch record of Q and the untrimmed offset at ss_cold, outside CI: make records-mc RUN='...' MC_JOBS=4
+# signoff sim exits 1 when a sample misses a row, which the record counts and does not judge, so exit 1 is
+# let through and the generator checks that every sample printed its figures; exit 2 is an error
+records-mc: netlists layout
+	@test -n "$(RUN)" || { echo "name the run: make records-mc RUN='...'"; exit 1; }
+	rm -rf build/signoff/biquad.sim.mc
+	$(MC_SIM) -j $(MC_JOBS) || test $$? -eq 1
+	python3 tools/mc_record.py --corner ss_cold --samples $(MC_SAMPLES) --limits signoff/biquad.limits.toml \
+	  --command '$(MC_SIM)' --run "$(RUN)" --out doc/records/mc_ss_cold.csv build/signoff/biquad.sim.mc

@@ -1,0 +1,141 @@
+import argparse
+import math
+import pathlib
+import re
+import statistics
+import sys
+import tomllib
+
+COLUMNS = ["sample", "q", "offset_bp_mv", "offset_lp_mv", "offset_mv"]
+
+
+class RecordError(Exception):
+    pass
+
+
+def figures_in(path, names):
+    """The lines 'name = number' of a log for the names asked; each must be there once, readable and finite."""
+    if not path.is_file():
+        raise RecordError(f"{path}: missing, so the sample failed or has not finished")
+    found = {}
+    for line in path.read_text().splitlines():
+        first = re.match(r"\s*(\w+)", line)
+        if not first or first[1] not in names:
+            continue
+        name = first[1]
+        match = re.fullmatch(r"\s*\w+\s*=\s*(\S+)\s*", line)
+        if not match:
+            raise RecordError(f"{path}: unreadable line {line.strip()!r}")
+        if name in found:
+            raise RecordError(f"{path}: {name} printed twice")
+        try:
+            found[name] = float(match[1])
+        except ValueError:
+            raise RecordError(f"{path}: {name} is not a number ({match[1]!r})")
+        if not math.isfinite(found[name]):
+            raise RecordError(f"{path}: {name} = {match[1]}")
+    if missing := [name for name in names if name not in found]:
+        raise RecordError(f"{path}: no {', '.join(missing)}")
+    return found
+
+
+def sample_of(folder):
+    """One sample's figures: q from the deck's log, the offsets from the post script's; the worse offset is
+    the larger magnitude of the two and must agree with the one printed."""
+    q = figures_in(folder / "run.log", ["q"])["q"]
+    if q <= 0:
+        raise RecordError(f"{folder / 'run.log'}: q = {q:g}, the tuning found no peak")
+    post = figures_in(folder / "post.log", ["offset_bp_mv", "offset_lp_mv", "offset_mv"])
+    bp, lp = post["offset_bp_mv"], post["offset_lp_mv"]
+    worse = max(abs(bp), abs(lp))
+    if not math.isclose(worse, post["offset_mv"], rel_tol=1e-5, abs_tol=1e-9):
+        raise RecordError(f"{folder / 'post.log'}: offset_mv = {post['offset_mv']:g} is not the larger of "
+                          f"|{bp:g}| and |{lp:g}|")
+    return {"q": q, "offset_bp_mv": bp, "offset_lp_mv": lp, "offset_mv": worse}
+
+
+def samples_of(folder, corner, count):
+    """{sample: figures} of every run of the mc bench in a signoff sim folder; samples 1 to count, no other."""
+    runs = pathlib.Path(folder) / "spec" / "mc"
+    if not runs.is_dir():
+        raise RecordError(f"{runs}: no run of the mc bench")
+    numbers = {}
+    for run in runs.iterdir():
+        match = re.fullmatch(rf"{re.escape(corner)}_sample_(\d+)", run.name)
+        if not match or not run.is_dir():
+            raise RecordError(f"{run}: not a mismatch sample at {corner}")
+        numbers[int(match[1])] = run
+    if sorted(numbers) != list(range(1, count + 1)):
+        missing = sorted(set(range(1, count + 1)) - set(numbers))
+        extra = sorted(set(numbers) - set(range(1, count + 1)))
+        raise RecordError(f"{runs}: samples 1 to {count} expected; missing {missing[:10]}, extra {extra[:10]}")
+    return {number: sample_of(numbers[number]) for number in sorted(numbers)}
+
+
+def limit_of(path, row):
+    """The max of a row of the limits file, in the unit that its bench prints."""
+    rows = [spec for spec in tomllib.loads(pathlib.Path(path).read_text()).get("spec", []) if spec.get("name") == row]
+    if len(rows) != 1 or not isinstance(rows[0].get("max"), (int, float)):
+        raise RecordError(f"{path}: no row {row} with a max")
+    return float(rows[0]["max"])
+
+
+def summary(samples, over_mv):
+    """Lines of the summary: count above over_mv, worst offset, spread of each output's offset, range of q."""
+    if len(samples) < 2:
+        raise RecordError("a spread needs at least two samples")
+    worst = max(samples, key=lambda k: samples[k]["offset_mv"])
+    figures = samples[worst]
+    output = "bp" if abs(figures["offset_bp_mv"]) >= abs(figures["offset_lp_mv"]) else "lp"
+    over = sum(1 for figures in samples.values() if figures["offset_mv"] > over_mv)
+    spread = {name: (statistics.mean(values), statistics.stdev(values))
+              for name in ("bp", "lp") for values in [[s[f"offset_{name}_mv"] for s in samples.values()]]}
+    least = min(samples, key=lambda k: samples[k]["q"])
+    greatest = max(samples, key=lambda k: samples[k]["q"])
+    return [
+        f"samples {len(samples)}, offset_mv over {over_mv:g} mV in {over}",
+        f"worst offset {figures['offset_mv']:.2f} mV at sample {worst} ({output} {figures[f'offset_{output}_mv']:+.2f} mV)",
+        f"bp offset mean {spread['bp'][0]:+.2f} mV, standard deviation {spread['bp'][1]:.2f} mV",
+        f"lp offset mean {spread['lp'][0]:+.2f} mV, standard deviation {spread['lp'][1]:.2f} mV",
+        f"q from {samples[least]['q']:.3f} (sample {least}) to {samples[greatest]['q']:.3f} (sample {greatest})",
+    ]
+
+
+def record(samples, lines, command, run):
+    text = [f"# generated by tools/mc_record.py from {command}, run {run}, on schematic transistors"]
+    text += [f"# {line}" for line in lines]
+    text.append(",".join(COLUMNS))
+    for number, figures in samples.items():
+        text.append(",".join([str(number)] + [f"{figures[name]:.6g}" for name in COLUMNS[1:]]))
+    return "\n".join(text) + "\n"
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="mc_record.py")
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--samples", required=True, type=int, help="how many samples the run must hold")
+    parser.add_argument("--limits", required=True, help="the limits file whose row mc_offset sets the count's bound")
+    parser.add_argument("--command", required=True, help="the signoff sim command that made the run")
+    parser.add_argument("--run", required=True, help="the run's name, written in the first line")
+    parser.add_argument("--out", required=True)
+    parser.add_argument("folder", metavar="SIM_FOLDER", help="the folder of signoff sim, build/signoff/*.sim.mc")
+    args = parser.parse_args(argv[1:])
+    if not args.run.strip():
+        print("error: the run needs a name", file=sys.stderr)
+        return 2
+    try:
+        samples = samples_of(args.folder, args.corner, args.samples)
+        lines = summary(samples, limit_of(args.limits, "mc_offset"))
+    except (RecordError, OSError, tomllib.TOMLDecodeError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    out = pathlib.Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(record(samples, lines, args.command, args.run.strip()))
+    print("\n".join(lines))
+    print(f"{args.out}: {len(samples)} samples")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
