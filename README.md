@@ -84,7 +84,8 @@ netlists layout`, into build/). `.ci/run` installs what the project uses and cal
 Outside CI: `make sim-BENCH CORNER=ss_cold` runs one bench at one corner; `make model-test` the model's
 self-checking testbench in Icarus and Verilator; `make datasheet` the datasheet's transistor runs and every
 figure (it installs matplotlib if missing); `make records-transistor RUN='...'` and `make records-model
-RUN='...'` the transistor points and the model's long records in doc/records/; `make readme RUN='...'` and
+RUN='...'` the transistor points and the model's long records in doc/records/; `make records-mc RUN='...'` a
+200-sample mismatch record of Q and the offset at ss_cold there; `make readme RUN='...'` and
 `make datasheet-table RUN='...'` the README's and the datasheet's tables from the last whole sign-off.
 
 ## Tools

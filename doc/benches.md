@@ -86,3 +86,6 @@ ds_response (BP and LP responses at the V_P for Q = 5, 10 and 20), ds_thd (thd's
 parameter) and ds_im3 (im3's bench with its envelope a parameter, `--at envelope=0.15`; the row's im3 runs the
 same deck at its default of 0.3 V) are in signoff/biquad.toml, where no row names them, so `signoff run` leaves
 them out; `make datasheet` and `make records-transistor` run them with `signoff sim`.
+
+`make records-mc` runs the mc bench itself on 200 mismatch samples at ss_cold, outside CI, for
+doc/records/mc_ss_cold.csv; the sign-off runs the first 30 of the same seeds.

@@ -41,3 +41,22 @@ doc/fig_im3.png.
 model_vs_transistor.csv reads the model's THD and IM3 at each transistor point's bandpass swing, on a log scale
 between the two nearest records, and gives how far apart they are in dB (a ratio of THDs, a difference of
 IM3s; positive when the model reads higher), and whether that is within 3 dB.
+
+mc_ss_cold.csv is a long mismatch record of the mc bench at ss_cold (1.62 V, slow, -20 C) on the schematic
+transistors, with V_P at its published value: 200 samples with fixed seeds, the seed being the sample's number,
+so samples 1 to 30 are those of the sign-off. It is generated, not edited. `make records-mc RUN='...'` runs
+`signoff sim signoff/biquad.toml mc --corner ss_cold --samples 200` with MC_JOBS runs at a time (4 by default),
+then tools/mc_record.py reads each sample's q from its run.log and its offsets from its post.log, and writes a
+row a sample under comment lines that name the command and the run and summarise it. A sample that is missing
+or printed no readable figure stops the generator.
+
+| column (mc_ss_cold.csv) | meaning |
+|---|---|
+| sample | the mismatch sample, 1 to 200 |
+| q | Q of the last step of the f0 search, at the published V_P |
+| offset_bp_mv, offset_lp_mv | the untrimmed differential output offsets, signed |
+| offset_mv | the larger magnitude of the two |
+
+The summary gives the count of samples whose offset_mv is over the sign-off's bound (the max of its offset row
+in signoff/biquad.limits.toml), the worst offset and its sample, the mean and standard deviation (n - 1) of the
+BP and LP offsets, and the least and greatest Q. It records the spread and gives no verdict.
