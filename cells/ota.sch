@@ -98,25 +98,25 @@ C {lab_pin.sym} 320 770 0 1 {name=l153 sig_type=std_logic lab=gsq}
 C {lab_pin.sym} 280 740 0 0 {name=l154 sig_type=std_logic lab=gsq}
 C {lab_pin.sym} 320 740 0 1 {name=l155 sig_type=std_logic lab=vdd}
 T {MPD: squarer PMOS diode, 2 units of MT2's size: MT2 copies it} 280 785 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 740 0 0 {name=MN1 L=1 W=0.42 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 740 0 0 {name=MN1 L=1.5 W=0.63 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 710 0 1 {name=l156 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 620 770 0 1 {name=l157 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 580 740 0 0 {name=l158 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 620 740 0 1 {name=l159 sig_type=std_logic lab=vsub}
-T {MN1: mirror diode: 5 units of W/L 0.42, about half the g_m of a weakly inverted mirror at 6.5 uA (noise); L 1 keeps the lag near 0.011 rad with the wiring} 580 785 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 740 0 0 {name=MN2 L=1 W=0.42 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {MN1: mirror diode: 5 units of 0.63/1.5, W/L 0.42 for about half the g_m of a weakly inverted mirror at 6.5 uA (noise); 4.7 um^2 a device for the output offset, the most that the lag allows with Q at V_P = vdd below 40} 580 785 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 740 0 0 {name=MN2 L=1.5 W=0.63 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 710 0 1 {name=l160 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 920 770 0 1 {name=l161 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 880 740 0 0 {name=l162 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 920 740 0 1 {name=l163 sig_type=std_logic lab=vsub}
 T {MN2: mirror diode, inn side} 880 785 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 920 0 0 {name=MO1 L=1 W=0.42 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 920 0 0 {name=MO1 L=1.5 W=0.63 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 890 0 1 {name=l164 sig_type=std_logic lab=on1}
 C {lab_pin.sym} 20 950 0 1 {name=l165 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 920 0 0 {name=l166 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 20 920 0 1 {name=l167 sig_type=std_logic lab=vsub}
 T {MO1: output mirror: the diode's units, 1:1} -20 965 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 920 0 0 {name=MO2 L=1 W=0.42 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 920 0 0 {name=MO2 L=1.5 W=0.63 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 890 0 1 {name=l168 sig_type=std_logic lab=on2}
 C {lab_pin.sym} 320 950 0 1 {name=l169 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 920 0 0 {name=l170 sig_type=std_logic lab=d2}
@@ -228,10 +228,10 @@ C {lab_pin.sym} 920 1670 0 1 {name=l326 sig_type=std_logic lab=vnc}
 C {lab_pin.sym} 880 1640 0 0 {name=l327 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 920 1640 0 1 {name=l328 sig_type=std_logic lab=vdd}
 T {MFC: vnc bias: an MB0 unit at twice the length, about I0/32} 880 1685 0 0 0.2 0.2 {}
-C {capa.sym} 0 2040 0 0 {name=CW1 m=1 value=30f footprint=1206 device="wire estimate" lvs_ignore=open}
+C {capa.sym} 0 2040 0 0 {name=CW1 m=1 value=33f footprint=1206 device="wire estimate" lvs_ignore=open}
 C {lab_pin.sym} 0 2010 0 1 {name=l329 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 0 2070 0 1 {name=l330 sig_type=std_logic lab=vss}
-C {capa.sym} 100 2040 0 0 {name=CW2 m=1 value=30f footprint=1206 device="wire estimate" lvs_ignore=open}
+C {capa.sym} 100 2040 0 0 {name=CW2 m=1 value=33f footprint=1206 device="wire estimate" lvs_ignore=open}
 C {lab_pin.sym} 100 2010 0 1 {name=l331 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 100 2070 0 1 {name=l332 sig_type=std_logic lab=vss}
 C {capa.sym} 200 2040 0 0 {name=CW3 m=1 value=65f footprint=1206 device="wire estimate" lvs_ignore=open}
@@ -256,10 +256,10 @@ C {capa.sym} 800 2040 0 0 {name=CW9 m=1 value=5f footprint=1206 device="wire est
 C {lab_pin.sym} 800 2010 0 1 {name=l345 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 800 2070 0 1 {name=l346 sig_type=std_logic lab=vss}
 T {CW1..CW15: each net's wiring in the drawn integrator's extraction, junctions and gates left to the device models; dropped from the LVS netlist (lvs_ignore)} -100 2100 0 0 0.2 0.2 {}
-C {capa.sym} 900 2040 0 0 {name=CW10 m=1 value=25f footprint=1206 device="wire estimate" lvs_ignore=open}
+C {capa.sym} 900 2040 0 0 {name=CW10 m=1 value=27f footprint=1206 device="wire estimate" lvs_ignore=open}
 C {lab_pin.sym} 900 2010 0 1 {name=l347 sig_type=std_logic lab=on1}
 C {lab_pin.sym} 900 2070 0 1 {name=l348 sig_type=std_logic lab=vss}
-C {capa.sym} 1000 2040 0 0 {name=CW11 m=1 value=25f footprint=1206 device="wire estimate" lvs_ignore=open}
+C {capa.sym} 1000 2040 0 0 {name=CW11 m=1 value=27f footprint=1206 device="wire estimate" lvs_ignore=open}
 C {lab_pin.sym} 1000 2010 0 1 {name=l349 sig_type=std_logic lab=on2}
 C {lab_pin.sym} 1000 2070 0 1 {name=l350 sig_type=std_logic lab=vss}
 C {capa.sym} 1100 2040 0 0 {name=CW12 m=1 value=33f footprint=1206 device="wire estimate" lvs_ignore=open}

@@ -1,5 +1,5 @@
 # mp: total width, length and fingers, as spice/integ.spice gives them
-set mp_w 24
+set mp_w 20
 set mp_l 1.5
 set mp_nf 2
 
@@ -200,8 +200,8 @@ dev sqn $nlvt 0.75 1 [pairs vss [units {M D M} {M {sqd gsq sqd} D {sqd sqd sqd}}
 # nmos mirrors, five fingers a device: one half ends on on1 and d1, its mirror image on on2 and d2, so that
 # each count is odd; the outer dummy is tied to on1 (on2), the inner end faces the replica stacks
 set half [sinks {on1 on2 d2 d1 on1 d1} {on1 d1 d1 d1 on2 d2 d2 d2}]
-dev mira $nlvt 0.42 1 $half vsub
-dev mirb $nlvt 0.42 1 [string map $swap [lreverse $half]] vsub
+dev mira $nlvt 0.63 1.5 $half vsub
+dev mirb $nlvt 0.63 1.5 [string map $swap [lreverse $half]] vsub
 dev rep $nlvt 0.45 1 {vss vss vss d1 mr1c d1 mr1b d1 mr1a d1 rn d2 mr2a d2 mr2b d2 mr2c d2 vss vss vss} vsub
 
 # cascodes, dummies on the output nets
@@ -352,7 +352,7 @@ proc grown {name d} {
     list [expr {$x1 + $left - $d}] [expr {$y1 + $bottom - $d}] [expr {$x2 + $left + $d}] [expr {$y2 + $bottom + $d}]
 }
 # an n-well ring over the deep n-well's edge, tapped on its left side (n+ 0.82 um wide, contacts and li 0.34, metal1
-# 0.52, their ends 0.1 to 0.15 um inside)
+# 0.52; the contacts end 0.15 um inside the n+, li and metal1 0.05 um inside it, 0.1 um beyond the contacts)
 proc isolate {name} {
     rect nwell {*}[grown $name 3]
     box values {*}[grown $name 1]
@@ -360,9 +360,9 @@ proc isolate {name} {
     lassign [grown $name 2] x1 y1 x2 y2
     rect nsd [expr {$x1 - 41}] $y1 [expr {$x1 + 41}] $y2
     rect nsc [expr {$x1 - 17}] [expr {$y1 + 30}] [expr {$x1 + 17}] [expr {$y2 - 30}]
-    rect li [expr {$x1 - 17}] [expr {$y1 + 20}] [expr {$x1 + 17}] [expr {$y2 - 20}]
+    rect li [expr {$x1 - 17}] [expr {$y1 + 10}] [expr {$x1 + 17}] [expr {$y2 - 10}]
     rect mcon [expr {$x1 - 17}] [expr {$y1 + 30}] [expr {$x1 + 17}] [expr {$y2 - 30}]
-    rect m1 [expr {$x1 - 26}] [expr {$y1 + 20}] [expr {$x1 + 26}] [expr {$y2 - 20}]
+    rect m1 [expr {$x1 - 26}] [expr {$y1 + 10}] [expr {$x1 + 26}] [expr {$y2 - 10}]
 }
 rect dnwell {*}[grown mp1 2.5]
 rect dnwell {*}[grown mp2 2.5]
