@@ -18,9 +18,11 @@ def at_root(monkeypatch):
 
 
 def test_spread_in_both_orders():
-    assert dt.spread({"tt": 0.8, "ff_cold": 0.61, "ss_hot": 1.2}) == (0.61, 0.8, 1.2)
-    assert dt.spread({"ss_hot": 1.2, "ff_cold": 0.61, "tt": 0.8}) == (0.61, 0.8, 1.2)
-    assert dt.spread({"ss_cold sample 1": 2.1, "ss_cold sample 11": 23.0}) == (2.1, None, 23.0)
+    assert dt.spread({"tt": [0.8], "ff_cold": [0.61], "ss_hot": [1.2]}) == (0.61, 0.8, 1.2)
+    assert dt.spread({"ss_hot": [1.2], "ff_cold": [0.61], "tt": [0.8]}) == (0.61, 0.8, 1.2)
+    assert dt.spread({"ss_cold sample 1": [2.1], "ss_cold sample 11": [23.0]}) == (2.1, None, 23.0)
+    assert dt.spread({"ss_cold, 3sigma of 30 samples": [-3.0, 19.2]}) == (-3.0, None, 19.2)
+    assert dt.spread({"ss_cold, 3sigma of 30 samples": [19.2, -3.0]}) == (-3.0, None, 19.2)
     with pytest.raises(ResultsError):
         dt.spread({})
 
@@ -32,6 +34,13 @@ def test_table_known_answer():
     assert "| untrimmed offset, every mismatch sample | offset | ≤ 25 mV | 2.1 |  | 23 | ss_cold, 2 samples " \
            "| transistors, schematic integ |" in lines
     assert "| dynamic range at 1% THD, on the model | dynamic_range | ≥ 60 dB | not measured | | | | |" in lines
+
+
+def test_statistic_row_keeps_its_band_and_where():
+    for values in ("datasheet_statistic_values.csv", "datasheet_statistic_reversed.csv"):
+        lines = dt.render([("tests/cases/datasheet_statistic_config.toml", CASES / values)], "run 1").splitlines()
+        assert "| offset, mean plus three standard deviations | offset_spread | ≤ 25 mV | -3.027 |  | 19.21 " \
+               "| ss_cold, 3sigma of 30 samples | transistors, schematic integ |" in lines
 
 
 def test_garbled_or_missing_values_fail(tmp_path):

@@ -1,5 +1,6 @@
 import csv
 import pathlib
+import re
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
@@ -8,10 +9,13 @@ from results import ResultsError, limit_text, rows_of  # noqa: E402
 BEGIN = "<!-- characteristics: begin -->"
 END = "<!-- characteristics: end -->"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+# one mismatch sample, as in "ss_cold sample 11"; a statistic's where ("ss_cold, 3sigma of 30 samples") is kept whole
+SAMPLE = re.compile(r" sample \d+$")
 
 
 def read_values(path):
-    """{row: {where: value}} of a sign-off run's spec/values.csv; every value a number."""
+    """{row: {where: [values]}} of a sign-off run's spec/values.csv; every value a number. A row with a statistic
+    has two values under one where, the ends of its band."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise ResultsError(f"{path}: no such file")
@@ -19,7 +23,7 @@ def read_values(path):
     with path.open() as handle:
         for line in csv.DictReader(handle):
             try:
-                found.setdefault(line["row"], {})[line["where"]] = float(line["value"])
+                found.setdefault(line["row"], {}).setdefault(line["where"], []).append(float(line["value"]))
             except (KeyError, TypeError, ValueError):
                 raise ResultsError(f"{path}: unreadable line {line}") from None
     if not found:
@@ -31,8 +35,9 @@ def spread(values):
     """min, typ and max of one row: typ at tt, min and max over the corners or samples that it ran at."""
     if not values:
         raise ResultsError("a row with no value")
-    numbers = list(values.values())
-    return min(numbers), values.get("tt"), max(numbers)
+    numbers = [v for each in values.values() for v in each]
+    typical = values.get("tt", [])
+    return min(numbers), typical[0] if len(typical) == 1 else None, max(numbers)
 
 
 def source(row):
@@ -59,8 +64,8 @@ def render(configs, run):
                 continue
             got = values[row["name"]]
             low, typ, high = spread(got)
-            where = ", ".join(sorted({w.split(" sample")[0] for w in got}, key=lambda w: CORNERS.index(w) if w in CORNERS else 9))
-            samples = sum(" sample" in w for w in got)
+            where = ", ".join(sorted({SAMPLE.sub("", w) for w in got}, key=lambda w: CORNERS.index(w) if w in CORNERS else 9))
+            samples = sum(bool(SAMPLE.search(w)) for w in got)
             at = f"{where}, {samples} samples" if samples else where
             lines.append(f"| {row['about']} | {row['name']}{' (stretch)' if row.get('stretch') else ''} | {limit_text(row)} "
                          f"| {low:.4g} | {'' if typ is None else f'{typ:.4g}'} | {high:.4g} | {at} | {source(row)} |")

@@ -39,37 +39,38 @@ Rows still missed are in signoff/pending. The drawn integrator's own row, integ_
 signoff/integ.toml`, which CI runs; it is not repeated here.
 
 <!-- results: begin -->
-Run: closing run 1 of issue 15 (signoff run signoff/biquad.toml and signoff/integ.toml in the working tree of 7762719), from build/signoff/biquad/spec/table.md.
+Run: closing run 1 of issue 21 (signoff run signoff/biquad.toml and signoff/integ.toml on 918de23), from build/signoff/biquad/spec/table.md.
 
 | row | limit | worst | where | least | greatest | margin | from |
 |---|---|---|---|---|---|---|---|
-| f0_tune_err | ≤ 1 % | 0.006 | ff_hot | 0 | 0.006 | +99.4 % | schematic leaves, extracted integ |
-| f0_tune_vc | 0.4..1.4 V | 1.1111 | ss_hot | 0.59222 | 1.1111 | +20.6 % | schematic leaves, extracted integ |
-| q_set_5 | 4.9..5.1 | 5 | tt | 5 | 5 | +2.0 % | schematic leaves, extracted integ |
+| f0_tune_err | ≤ 1 % | 0.009 | ss_hot | 0 | 0.009 | +99.1 % | schematic leaves, extracted integ |
+| f0_tune_vc | 0.4..1.4 V | 1.0994 | ss_hot | 0.58728 | 1.0994 | +21.5 % | schematic leaves, extracted integ |
+| q_set_5 | 4.9..5.1 | 4.9993 | tt | 4.9993 | 4.9993 | +2.0 % | schematic leaves, extracted integ |
 | q_set_10 | 9.8..10.2 | 10 | tt | 10 | 10 | +2.0 % | schematic leaves, extracted integ |
 | q_set_20 | 19.6..20.4 | 20 | tt | 20 | 20 | +2.0 % | schematic leaves, extracted integ |
-| q_f0_shift | ≤ 2 % | 0.2478 | tt | 0.2478 | 0.2478 | +87.6 % | schematic leaves, extracted integ |
-| thd_bp | ≤ 1 % | 0.13533 | ff_cold | 0.080012 | 0.13533 | +86.5 % | schematic leaves, extracted integ |
-| thd_swing | ≥ 300 mVpp | 301.44 | ff_cold | 301.44 | 309.89 | +0.5 % | schematic leaves, extracted integ |
-| noise_out | ≤ 400 uVrms | 341.51 | tt | 341.51 | 341.51 | +14.6 % | schematic leaves, extracted integ |
-| mc_q | 8..12.5 | 8.0675 | ss_cold sample 17 | 8.0675 | 9.2322 | +0.8 % | schematic leaves, schematic integ (integ_sch) |
-| mc_offset | ≤ 25 mV | 23.061 | ss_cold sample 11 | 2.123 | 23.061 | +7.8 % | schematic leaves, schematic integ (integ_sch) |
-| cm_pm | ≥ 55 deg | 59.517 | ff_cold | 59.517 | 76.465 | +8.2 % | schematic leaves, extracted integ |
+| q_f0_shift | ≤ 2 % | 0.22791 | tt | 0.22791 | 0.22791 | +88.6 % | schematic leaves, extracted integ |
+| thd_bp | ≤ 1 % | 0.13429 | ff_cold | 0.068749 | 0.13429 | +86.6 % | schematic leaves, extracted integ |
+| thd_swing | ≥ 300 mVpp | 302.53 | ff_cold | 302.53 | 310.01 | +0.8 % | schematic leaves, extracted integ |
+| noise_out | ≤ 400 uVrms | 357.14 | tt | 357.14 | 357.14 | +10.7 % | schematic leaves, extracted integ |
+| mc_q | 8..12.5 | 8.0671 | ss_cold sample 17 | 8.0671 | 9.2229 | +0.8 % | schematic leaves, schematic integ (integ_sch) |
+| mc_offset | ≤ 25 mV | 15.203 | ss_cold sample 11 | 1.1275 | 15.203 | +39.2 % | schematic leaves, schematic integ (integ_sch) |
+| cm_pm | ≥ 55 deg | 59.797 | ff_cold | 59.797 | 76.914 | +8.7 % | schematic leaves, extracted integ |
 | bias_pm | ≥ 60 deg | 85.72 | ff_cold | 85.72 | 87.171 | +42.9 % | schematic leaves, extracted integ |
-| supply_current | ≤ 330 uA | 293.11 | tt | 293.11 | 293.11 | +11.2 % | schematic leaves, extracted integ |
-| function_nominal_f0 | 0.99..1.01 MHz | 0.99989 | tt | 0.99989 | 0.99989 | +1.0 % | schematic leaves, extracted integ |
+| supply_current | ≤ 330 uA | 289.27 | tt | 289.27 | 289.27 | +12.3 % | schematic leaves, extracted integ |
+| function_nominal_f0 | 0.99..1.01 MHz | 0.99993 | tt | 0.99993 | 0.99993 | +1.0 % | schematic leaves, extracted integ |
 | function_nominal_q | 9..11 | 10.017 | tt | 10.017 | 10.017 | +8.9 % | schematic leaves, extracted integ |
-| function_tuned_f0 | 0.99..1.01 MHz | 1.0007 | ss_hot | 0.99964 | 1.0007 | +0.9 % | schematic leaves, extracted integ |
-| function_tuned_q | 9..11 | 10.045 | ff_cold | 9.9994 | 10.045 | +8.7 % | schematic leaves, extracted integ |
-| model_f0 | ≤ 2 % | 0.9178 | ff_hot | 0.123 | 0.9178 | +54.1 % | model against schematic leaves, extracted integ |
-| f0_reach_2mhz (stretch) | ≥ 2 MHz | 1.4349 | ss_cold | 1.4349 | 1.4349 | -28.3 % | schematic leaves, extracted integ |
-| dynamic_range (stretch) | ≥ 60 dB | 60.12 | ff_hot | 60.12 | 63.56 | +0.2 % | model against schematic leaves, extracted integ |
-| model_q | ≤ 5 % | 1.104 | tt | 1.104 | 1.104 | +77.9 % | model against schematic leaves, extracted integ |
-| q_vpmax | ≤ 40 | 30.79 | ff_hot | 25.689 | 30.79 | +23.0 % | schematic leaves, extracted integ |
-| im3 | ≤ -40 dBc | -31.313 | ss_cold | -36.948 | -31.313 | -21.7 % | schematic leaves, extracted integ |
-| tune_vc_margin | 0.5..1.3 V | 1.1111 | ss_hot | 0.59222 | 1.1111 | +14.5 % | schematic leaves, extracted integ |
-| vp_released_q | ≤ 3 | 2.0998 | ff_cold | 1.2981 | 2.0998 | +30.0 % | schematic leaves, extracted integ |
-| nominal_lp_gain | 0.95..1.05 | 0.99773 | tt | 0.99773 | 0.99773 | +5.0 % | schematic leaves, extracted integ |
+| function_tuned_f0 | 0.99..1.01 MHz | 1.0006 | ss_hot | 0.99971 | 1.0006 | +0.9 % | schematic leaves, extracted integ |
+| function_tuned_q | 9..11 | 10.046 | ff_cold | 9.9978 | 10.046 | +8.7 % | schematic leaves, extracted integ |
+| model_f0 | ≤ 2 % | 0.9908 | ff_hot | 0.2249 | 0.9908 | +50.5 % | model against schematic leaves, extracted integ |
+| f0_reach_2mhz (stretch) | ≥ 2 MHz | 1.4451 | ss_cold | 1.4451 | 1.4451 | -27.7 % | schematic leaves, extracted integ |
+| dynamic_range (stretch) | ≥ 60 dB | 60.05 | ff_cold | 60.05 | 63.67 | +0.1 % | model against schematic leaves, extracted integ |
+| model_q | ≤ 5 % | 2.429 | tt | 2.429 | 2.429 | +51.4 % | model against schematic leaves, extracted integ |
+| q_vpmax | ≤ 40 | 36.665 | ff_cold | 28.305 | 36.665 | +8.3 % | schematic leaves, extracted integ |
+| im3 | ≤ -40 dBc | -30.385 | ff_cold | -43.319 | -30.385 | -24.0 % | schematic leaves, extracted integ |
+| offset_spread | ≤ 25 mV | 19.207 | ss_cold, 3sigma of 30 samples | -3.0269 | 19.207 | +23.2 % | schematic leaves, schematic integ (integ_sch) |
+| tune_vc_margin | 0.5..1.3 V | 1.0994 | ss_hot | 0.58728 | 1.0994 | +15.4 % | schematic leaves, extracted integ |
+| vp_released_q | ≤ 3 | 2.1285 | ff_cold | 1.3028 | 2.1285 | +29.1 % | schematic leaves, extracted integ |
+| nominal_lp_gain | 0.95..1.05 | 0.99764 | tt | 0.99764 | 0.99764 | +5.0 % | schematic leaves, extracted integ |
 
 <!-- results: end -->
 

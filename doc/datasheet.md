@@ -38,8 +38,8 @@ Top cell `biquad vdd vss iref vc vp inp inn bpp bpn lpp lpn vcm` (spice/biquad.s
 | vdd | supply | 1.62..1.98 V | positive supply |
 | vss | supply | 0 V | ground; the substrate of every leaf (vsub) joins it inside the top cell |
 | iref | in | 10 uA | reference current sunk into the IP from vdd |
-| vc | in | 0.4..1.4 V | f0 control; 1 MHz lies at 0.592..1.111 V over the five corners (tune bench, closing run 1 of issue 13) |
-| vp | in | 0..vdd | Q control: Q 5, 10, 20 at 0.686, 0.879, 1.649 V at tt (qtune bench at the published V_C, in the working tree of e2e41fd); an open vp is pulled to 0 V, Q about 1.6 |
+| vc | in | 0.4..1.4 V | f0 control; 1 MHz lies at 0.587..1.099 V over the five corners (tune bench, closing run 1 of issue 21) |
+| vp | in | 0..vdd | Q control: Q 5, 10, 20 at 0.702, 0.908, 1.589 V at tt (qtune bench at the published V_C, closing run 1 of issue 21); an open vp is pulled to 0 V, Q about 1.6 |
 | inp, inn | in | vcm ± 50 mV common mode | differential input, from 1 kΩ a side |
 | bpp, bpn | out | about 1.0 V common mode | bandpass output, PMOS followers, into 1 pF a side |
 | lpp, lpn | out | about 1.0 V common mode | lowpass output, PMOS followers, into 1 pF a side |
@@ -71,38 +71,39 @@ from transistors with the extracted integrator, from the schematic integrator (t
 specification sets them) or from the extracted integrator alone.
 
 <!-- characteristics: begin -->
-Run: closing run 1 of issue 15 (signoff run signoff/biquad.toml and signoff/integ.toml in the working tree of 7762719). min and max are over the corners (or mismatch samples) that each row runs at; typ is tt.
+Run: closing run 1 of issue 21 (signoff run signoff/biquad.toml and signoff/integ.toml on 918de23). min and max are over the corners (or mismatch samples) that each row runs at; typ is tt.
 
 | parameter | row | limit | min | typ | max | at | source |
 |---|---|---|---|---|---|---|---|
-| f0 error from 1 MHz at the best V_C in 0.4..1.4 V (extracted integrator once drawn) | f0_tune_err | ≤ 1 % | 0 | 0 | 0.006 | tt, ss_cold, ss_hot, ff_cold, ff_hot | transistors, extracted integ |
-| the V_C that puts f0 within 1% of 1 MHz lies in 0.4..1.4 V | f0_tune_vc | 0.4..1.4 V | 0.5922 | 0.791 | 1.111 | tt, ss_cold, ss_hot, ff_cold, ff_hot | transistors, extracted integ |
-| V_P sets Q to 5, V_C fixed | q_set_5 | 4.9..5.1 | 5 | 5 | 5 | tt | transistors, extracted integ |
+| f0 error from 1 MHz at the best V_C in 0.4..1.4 V (extracted integrator once drawn) | f0_tune_err | ≤ 1 % | 0 | 0 | 0.009 | tt, ss_cold, ss_hot, ff_cold, ff_hot | transistors, extracted integ |
+| the V_C that puts f0 within 1% of 1 MHz lies in 0.4..1.4 V | f0_tune_vc | 0.4..1.4 V | 0.5873 | 0.784 | 1.099 | tt, ss_cold, ss_hot, ff_cold, ff_hot | transistors, extracted integ |
+| V_P sets Q to 5, V_C fixed | q_set_5 | 4.9..5.1 | 4.999 | 4.999 | 4.999 | tt | transistors, extracted integ |
 | V_P sets Q to 10, V_C fixed | q_set_10 | 9.8..10.2 | 10 | 10 | 10 | tt | transistors, extracted integ |
 | V_P sets Q to 20, V_C fixed | q_set_20 | 19.6..20.4 | 20 | 20 | 20 | tt | transistors, extracted integ |
-| largest f0 move among the Q = 5, 10 and 20 settings | q_f0_shift | ≤ 2 % | 0.2478 | 0.2478 | 0.2478 | tt | transistors, extracted integ |
-| THD at 300 mVpp differential bandpass output, 1 MHz, Q of 10 (extracted integrator once drawn) | thd_bp | ≤ 1 % | 0.08001 | 0.09125 | 0.1353 | tt, ss_cold, ss_hot, ff_cold, ff_hot | transistors, extracted integ |
-| bandpass output swing at which THD is taken | thd_swing | ≥ 300 mVpp | 301.4 | 307.3 | 309.9 | tt, ss_cold, ss_hot, ff_cold, ff_hot | transistors, extracted integ |
-| differential bandpass output noise, 10 kHz to 10 MHz, from .noise | noise_out | ≤ 400 uVrms | 341.5 | 341.5 | 341.5 | tt | transistors, extracted integ |
-| Q with V_P at its typical setting for Q = 10, every mismatch sample | mc_q | 8..12.5 | 8.067 |  | 9.232 | ss_cold, 30 samples | transistors, schematic integ |
-| untrimmed differential output offset, worse of bandpass and lowpass, every mismatch sample | mc_offset | ≤ 25 mV | 2.123 |  | 23.06 | ss_cold, 30 samples | transistors, schematic integ |
-| phase margin of the worst common-mode loop, at V_P = 0, the typical Q = 10 setting and vdd | cm_pm | ≥ 55 deg | 59.52 | 64.82 | 76.47 | tt, ss_cold, ss_hot, ff_cold, ff_hot | transistors, extracted integ |
+| largest f0 move among the Q = 5, 10 and 20 settings | q_f0_shift | ≤ 2 % | 0.2279 | 0.2279 | 0.2279 | tt | transistors, extracted integ |
+| THD at 300 mVpp differential bandpass output, 1 MHz, Q of 10 (extracted integrator once drawn) | thd_bp | ≤ 1 % | 0.06875 | 0.08891 | 0.1343 | tt, ss_cold, ss_hot, ff_cold, ff_hot | transistors, extracted integ |
+| bandpass output swing at which THD is taken | thd_swing | ≥ 300 mVpp | 302.5 | 307.9 | 310 | tt, ss_cold, ss_hot, ff_cold, ff_hot | transistors, extracted integ |
+| differential bandpass output noise, 10 kHz to 10 MHz, from .noise | noise_out | ≤ 400 uVrms | 357.1 | 357.1 | 357.1 | tt | transistors, extracted integ |
+| Q with V_P at its typical setting for Q = 10, every mismatch sample | mc_q | 8..12.5 | 8.067 |  | 9.223 | ss_cold, 30 samples | transistors, schematic integ |
+| untrimmed differential output offset, worse of bandpass and lowpass, every mismatch sample | mc_offset | ≤ 25 mV | 1.128 |  | 15.2 | ss_cold, 30 samples | transistors, schematic integ |
+| phase margin of the worst common-mode loop, at V_P = 0, the typical Q = 10 setting and vdd | cm_pm | ≥ 55 deg | 59.8 | 65.19 | 76.91 | tt, ss_cold, ss_hot, ff_cold, ff_hot | transistors, extracted integ |
 | phase margin of the V_C-to-current converter's loop, worst of V_C = 0.4 V, the published V_C and 1.4 V | bias_pm | ≥ 60 deg | 85.72 | 86.51 | 87.17 | tt, ss_cold, ss_hot, ff_cold, ff_hot | transistors, extracted integ |
-| supply current at the operating point, reference current included, from a transient | supply_current | ≤ 330 uA | 293.1 | 293.1 | 293.1 | tt | transistors, extracted integ |
+| supply current at the operating point, reference current included, from a transient | supply_current | ≤ 330 uA | 289.3 | 289.3 | 289.3 | tt | transistors, extracted integ |
 | f0 of the whole circuit at the published V_C and V_P, from its transient ringing | function_nominal_f0 | 0.99..1.01 MHz | 0.9999 | 0.9999 | 0.9999 | tt | transistors, extracted integ |
 | Q of the whole circuit at the published V_C and V_P, from its transient ringing | function_nominal_q | 9..11 | 10.02 | 10.02 | 10.02 | tt | transistors, extracted integ |
-| f0 of the whole circuit tuned at its corner, from its transient ringing | function_tuned_f0 | 0.99..1.01 MHz | 0.9996 | 0.9999 | 1.001 | tt, ss_cold, ss_hot, ff_cold, ff_hot | transistors, extracted integ |
-| Q of the whole circuit tuned at its corner, from its transient ringing | function_tuned_q | 9..11 | 9.999 | 10.02 | 10.04 | tt, ss_cold, ss_hot, ff_cold, ff_hot | transistors, extracted integ |
-| model against transistors on f0, worst of V_C = 0.5, 0.9 and 1.3 V | model_f0 | ≤ 2 % | 0.123 | 0.2297 | 0.9178 | tt, ss_cold, ss_hot, ff_cold, ff_hot | model against transistors (extracted integ) |
-| f0 at V_C = 1.4 V, 1.62 V and the slow corner | f0_reach_2mhz (stretch) | ≥ 2 MHz | 1.435 |  | 1.435 | ss_cold | transistors, extracted integ |
-| dynamic range at 1% THD, on the model | dynamic_range (stretch) | ≥ 60 dB | 60.12 | 62.21 | 63.56 | tt, ss_cold, ss_hot, ff_cold, ff_hot | model against transistors (extracted integ) |
-| model against transistors on Q, worst of V_C = 0.5, 0.9 and 1.3 V at the V_P for Q = 5, 10 and 20 | model_q | ≤ 5 % | 1.104 | 1.104 | 1.104 | tt | model against transistors (extracted integ) |
-| largest Q with V_P at the supply, at V_C = 0.4 V, the tuned V_C and 1.4 V: far from oscillation | q_vpmax | ≤ 40 | 25.69 | 28.59 | 30.79 | tt, ss_cold, ss_hot, ff_cold, ff_hot | transistors, extracted integ |
-| third-order intermodulation of two tones at f0 - 20 kHz and f0 + 20 kHz, 300 mVpp envelope at BP: Q must not follow the envelope | im3 | ≤ -40 dBc | -36.95 | -36.42 | -31.31 | tt, ss_cold, ss_hot, ff_cold, ff_hot | transistors, extracted integ |
-| the V_C for 1 MHz keeps 0.1 V from each end of the tuning window, for the crossings and the extracted capacitance | tune_vc_margin | 0.5..1.3 V | 0.5922 | 0.791 | 1.111 | tt, ss_cold, ss_hot, ff_cold, ff_hot | transistors, extracted integ |
-| V_P driven to the supply and let go: the pull-down inside takes it low and the filter settles at the low Q of R_par | vp_released_q | ≤ 3 | 1.298 | 1.635 | 2.1 | tt, ss_cold, ss_hot, ff_cold, ff_hot | transistors, extracted integ |
-| LP settles to +1 times the input step: the signs of gm1 and gm3 are right | nominal_lp_gain | 0.95..1.05 | 0.9977 | 0.9977 | 0.9977 | tt | transistors, extracted integ |
-| THD of one integrator's differential output, 300 mVpp at 1 MHz, with I0 set for unity gain at 1 MHz and V_P at the Q = 10 setting | integ_thd | ≤ 1 % | 0.06336 | 0.1209 | 0.1693 | tt, ss_cold, ss_hot, ff_cold, ff_hot | extracted integ alone |
+| f0 of the whole circuit tuned at its corner, from its transient ringing | function_tuned_f0 | 0.99..1.01 MHz | 0.9997 | 1 | 1.001 | tt, ss_cold, ss_hot, ff_cold, ff_hot | transistors, extracted integ |
+| Q of the whole circuit tuned at its corner, from its transient ringing | function_tuned_q | 9..11 | 9.998 | 10.02 | 10.05 | tt, ss_cold, ss_hot, ff_cold, ff_hot | transistors, extracted integ |
+| model against transistors on f0, worst of V_C = 0.5, 0.9 and 1.3 V | model_f0 | ≤ 2 % | 0.2249 | 0.2249 | 0.9908 | tt, ss_cold, ss_hot, ff_cold, ff_hot | model against transistors (extracted integ) |
+| f0 at V_C = 1.4 V, 1.62 V and the slow corner | f0_reach_2mhz (stretch) | ≥ 2 MHz | 1.445 |  | 1.445 | ss_cold | transistors, extracted integ |
+| dynamic range at 1% THD, on the model | dynamic_range (stretch) | ≥ 60 dB | 60.05 | 62.21 | 63.67 | tt, ss_cold, ss_hot, ff_cold, ff_hot | model against transistors (extracted integ) |
+| model against transistors on Q, worst of V_C = 0.5, 0.9 and 1.3 V at the V_P for Q = 5, 10 and 20 | model_q | ≤ 5 % | 2.429 | 2.429 | 2.429 | tt | model against transistors (extracted integ) |
+| largest Q with V_P at the supply, at V_C = 0.4 V, the tuned V_C and 1.4 V: far from oscillation | q_vpmax | ≤ 40 | 28.31 | 32.4 | 36.67 | tt, ss_cold, ss_hot, ff_cold, ff_hot | transistors, extracted integ |
+| third-order intermodulation of two tones at f0 - 20 kHz and f0 + 20 kHz, 300 mVpp envelope at BP: Q must not follow the envelope | im3 | ≤ -40 dBc | -43.32 | -34.79 | -30.38 | tt, ss_cold, ss_hot, ff_cold, ff_hot | transistors, extracted integ |
+| untrimmed output offset, mean plus three standard deviations over the mismatch samples: the parts that 30 samples do not draw stay inside 25 mV | offset_spread | ≤ 25 mV | -3.027 |  | 19.21 | ss_cold, 3sigma of 30 samples | transistors, schematic integ |
+| the V_C for 1 MHz keeps 0.1 V from each end of the tuning window, for the crossings and the extracted capacitance | tune_vc_margin | 0.5..1.3 V | 0.5873 | 0.784 | 1.099 | tt, ss_cold, ss_hot, ff_cold, ff_hot | transistors, extracted integ |
+| V_P driven to the supply and let go: the pull-down inside takes it low and the filter settles at the low Q of R_par | vp_released_q | ≤ 3 | 1.303 | 1.649 | 2.129 | tt, ss_cold, ss_hot, ff_cold, ff_hot | transistors, extracted integ |
+| LP settles to +1 times the input step: the signs of gm1 and gm3 are right | nominal_lp_gain | 0.95..1.05 | 0.9976 | 0.9976 | 0.9976 | tt | transistors, extracted integ |
+| THD of one integrator's differential output, 300 mVpp at 1 MHz, with I0 set for unity gain at 1 MHz and V_P at the Q = 10 setting | integ_thd | ≤ 1 % | 0.06643 | 0.1261 | 0.1731 | tt, ss_cold, ss_hot, ff_cold, ff_hot | extracted integ alone |
 
 <!-- characteristics: end -->
 
@@ -190,8 +191,8 @@ Against "A 1-MHz voltage-controlled continuous-time bandpass/lowpass filter usin
   integrator", Fig. 2) cancels the square law over ±2.4 V of input with a tail current that follows the
   input's square. Here the same principle runs on a PMOS LVT input pair in its own n-well, with the squarer's
   current added to the tail, and every device keeps V_DSsat + 50 mV at the peak of 300 mVpp differential at
-  ss_cold, 1.62 V. The output is 300 mVpp at 0.135 % THD at the worst corner (thd bench, closing run 1 of
-  issue 13), against the paper's 4 Vpp at 1 % on ±5 V ("Experimental results").
+  ss_cold, 1.62 V. The output is 300 mVpp at 0.134 % THD at the worst corner (thd bench, closing run 1 of
+  issue 21), against the paper's 4 Vpp at 1 % on ±5 V ("Experimental results").
 - **MP in a deep n-well between the capacitor and vss.** In the paper MP sits in series with C with its
   substrate tied to its source (eq. 2 and 3). Here MP is an nfet_01v8 between the capacitor's bottom plate
   and vss, so V_GS = V_P: r_d follows neither the output common mode nor the signal, and the overdrive
@@ -199,21 +200,21 @@ Against "A 1-MHz voltage-controlled continuous-time bandpass/lowpass filter usin
   n-well with its p-well on vss, which keeps substrate noise off the integrating node; the substrate is a
   separate pin inside the cells so that LVS tells the two apart.
 - **R_par.** The paper has no element across MP. Here a 5 kΩ poly resistor across each MP keeps the
-  capacitors in the loop when V_P is low or open, so the filter starts and settles at a low Q (1.59 at tt, qtune bench, closing run 1 of issue 13)
+  capacitors in the loop when V_P is low or open, so the filter starts and settles at a low Q (1.61 at tt, qtune bench, closing run 1 of issue 21)
   instead of losing its integrators; an open vp is pulled to 0 V inside.
 - **Q̂ = 20 and a net lead.** The paper makes Q̂ = 10 and compensates the OTA's lag exactly (C r_d = τ, eq.
   6). Here gm3 is G/20 and MP leads by more than the OTA lags, so V_P moves Q both ways about 10: 5 to 20 at
-  a fixed V_C with f0 moving 0.25 % (qtune bench, closing run 1 of issue 13), against the paper's 5, 10 and 20
+  a fixed V_C with f0 moving 0.23 % (qtune bench, closing run 1 of issue 21), against the paper's 5, 10 and 20
   with f0 within 1 % (Fig. 6). The drawn OTA's own lag is 0.012..0.014 rad at 1 MHz near the tuned V_C at tt
   (the model bench's oint table), so that Q stays at most 40 with V_P at the supply over the whole V_C
-  window (30.8 at worst, tune bench, closing run 1 of issue 13).
+  window (36.7 at worst, tune bench, closing run 1 of issue 21).
 - **The V_C-to-current transfer.** The paper's g_mo is linear in V_C (eq. 4). Here I0 = (V_C − V_0)/R with
   V_0 about 0.32 V from a ratio of like resistors times an nfet diode voltage, so that V_0 does not move with
   the poly corner, and G, and f0, rise with V_C from 0.29 MHz at 0.4 V to 1.60 MHz at 1.4 V at tt (bench
-  ds_f0_vc, datasheet run 1 of issue 13, figure above). The paper reaches 2.3 MHz at most; here the slow corner at 1.62 V reaches 1.43 MHz
-  at 1.4 V (reach bench, closing run 1 of issue 13), short of the 2 MHz stretch goal.
+  ds_f0_vc, datasheet run 1 of issue 13, figure above). The paper reaches 2.3 MHz at most; here the slow corner at 1.62 V reaches 1.45 MHz
+  at 1.4 V (reach bench, closing run 1 of issue 21), short of the 2 MHz stretch goal.
 - **The five-corner tuning window.** The paper tunes one chip at room temperature. Here V_C for 1 MHz lies
-  at 0.592 V (ff_cold) to 1.111 V (ss_hot) (tune bench, closing run 1 of issue 13), inside 0.5..1.3 V, so that
+  at 0.587 V (ff_cold) to 1.099 V (ss_hot) (tune bench, closing run 1 of issue 21), inside 0.5..1.3 V, so that
   the crossings and the extracted capacitance keep 0.1 V from each end of the 0.4..1.4 V window.
 - **The extraction's count over the MIM top plate.** Magic's extraction keeps the MIM layer on its own plane,
   so metal4 over a cap_mim_m3_1 top plate is counted as wiring on top of the MIM model's own value. The

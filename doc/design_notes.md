@@ -567,3 +567,51 @@ corner named, from the block benches (benches/blocks/) or the biquad benches (be
    with the sparse solver, and thd, cmloop and tuned at tt (`signoff sim`, extracted integrator) in 136.3,
    158.5 and 121.6 s of processor time against 139.6, 158.2 and 144.2 s, each with the same printed figures:
    about 6 % over those three, not kept for so little.
+
+## Sixth pass: the output offset's spread
+
+### mismatch (`make records-mc`, `signoff sim signoff/biquad.toml mc --corner ss_cold`, a sensitivity probe, ota block bench at tt)
+
+1. **Untrimmed offset over 25 mV on about 4 % of parts.** Mismatch record run 1 (200 samples at ss_cold, on
+   ad5293f): 6 samples over 25 mV, the worst 31.73 mV at LP, standard deviation 9.29 mV at BP and 11.18 mV at
+   LP; the 30 samples of the sign-off passed at 23.06 mV, and nothing gated the spread. Cause, from a
+   sensitivity probe (a copy of the mc deck at ss_cold with mismatch off and V_C at 0.9175 V, a 0 V source in
+   series with each gate of one ota and of one follower, set to 1 mV in turn, each sensitivity weighted by the
+   kit's sigma_VT = A/sqrt(W L m), A 5.46 mV um for nfet_01v8_lvt and 10.89 for pfet_01v8_lvt): each ota's
+   input-referred variance was 62.4 mV^2, of which the NMOS mirrors MN and MO gave 46.2, the output sources MS
+   10.1 and the input pair 6.0; each output's follower added 30.8 mV^2 (M4 and M5 21.5, their sources 9.3).
+   BP carries gm2's offset, LP those of gm_i and gm1. Fix: the project row offset_spread (the mean plus three
+   standard deviations of the 30 samples, at most 25 mV; 27.72 mV on 76bdcb9) and the record target; then
+   the circuit, attempt 3 below.
+2. **Attempt 1, mirrors at a higher overdrive: im3 and cm_pm lost.** MN and MO at L 2 (W/L halved, area
+   doubled) with the replica stack at L 2, MS and the cmfb's replica M12 at W 1 L 3 (four times the area,
+   W/L kept), the followers at four times their area, MP at W 16 (schematic integrator, scratch copies of
+   the tree): offset standard deviation 5.04 mV at BP and 6.10 at LP over the 30 samples, worst 12.7 mV,
+   offset_spread 15.5 mV, mc_q 8.28 and q_vpmax 35.5 (ff_cold); but cm_pm 46.8 degrees at ff_cold and 53.3 at
+   tt, where the larger gates on vpo slow the loop, and im3 -20.9 dBc at ff_cold and -22.1 at ss_cold
+   (-32.2 and -31.3 before). With one change at a time, im3 at ss_cold read -32.2 dBc (followers), -31.3 (MS
+   and M12) and -21.5 (mirrors). In the ota block bench the mirrors at L 2 turn G's change at 150 mV from
+   +0.41 to -1.27 % and THD from 0.32 to 0.58 %, and 12 to 15 MT2 units leave the change at -1.10..-1.21 %:
+   it comes from the mirror's higher overdrive, not from the squarer's copy. With MP kept at W 24, mc_q fell
+   to 7.77. Not kept.
+3. **Attempt 2, mirrors at four times their area: Q at V_P = vdd out of its window.** MN and MO at W 0.84 L 2
+   (W/L kept), the followers at four times their area, MP at W 17: standard deviation 5.38 mV at BP and 6.43
+   at LP, worst 13.8 mV; cm_pm 60.7 degrees; im3 -35.3 dBc at tt and -29.9 at ff_cold; but q_vpmax 41.9 at
+   ff_cold, V_C = 0.4 V. With MP at W 15 it read 39.8 there while Q at V_P = vdd at tt fell to 19.4, below the
+   Q = 20 of q_set_20: the lag grew from 0.0131 to 0.0188 rad (block bench, tt), more at ff_cold than at tt,
+   and no MP width holds both rows. Moving the replica stack's gates off d1 would win 0.00075 rad only (the
+   block bench with those gates on a copy of d1). Not kept.
+4. **Attempt 3, kept: mirrors at 2.25 times their area.** MN and MO at W 0.63 L 1.5 (W/L kept, 4.7 um^2 a
+   device), the followers M4 and M5 at 40/1 and their sources and diode at 8/2 (four times the area, W/L kept),
+   MP at W 20. The lag is 0.0154 rad (block bench, tt); the followers' gain is 0.98 and their pole 16.6 MHz
+   (sf block bench, tt). The redrawn integrator's extraction gives d1 and d2 33.3 and 33.1 fF of wiring, on1
+   and on2 26.6 and 26.5 fF, so the ota's estimates are now 33 and 27 fF; the published point is V_C 0.7840 V
+   and V_P 0.9083 V (tune and qtune at tt, extracted integrator). The ring tap of MP's deep n-well, shorter
+   with the narrower MP, broke li.5 and m1.5 at its ends: its li and metal1 now run 0.1 um beyond the contacts.
+   Mismatch record run 2 (200 samples, on 918de23): no sample over 25 mV, the worst 22.62 mV at LP, standard
+   deviation 6.82 mV at BP and 8.28 mV at LP, Q 8.067..9.567. Closing run 1 of issue 21 (`signoff run` of both
+   configurations on 918de23): every row met but im3, as before; offset_spread 19.21 mV, mc_offset 15.20 mV,
+   mc_q 8.067 (8.0675 before), q_vpmax 36.67 at ff_cold (30.79 at ff_hot before), cm_pm 59.8 degrees, noise
+   357.1 uVrms (341.5 before; the rise was not run apart), supply current 289.3 uA, im3 -34.8, -34.2, -43.3,
+   -30.4 and -39.0 dBc at tt, ss_cold, ss_hot, ff_cold and ff_hot. The LP spread stays above the 7 mV budget:
+   25 mV lies 3.0 standard deviations from its mean, which is open in signoff/pending (offset_sigma).
