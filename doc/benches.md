@@ -28,7 +28,7 @@ first, last and between, and with no run or a garbled one.
 | nominal | ring-down at the published V_C and V_P after a supply ramp and a 20 mV differential input step at 40 us | f0_mhz, q, lp_gain |
 | tuned | ring-down tuned at the corner; V_P driven to vdd and released at 20 us | vc_v, vp_v, f0_mhz, q, q_released, f0_released_mhz |
 | reach | f0 at V_C = 1.4 V | f0_max_mhz |
-| mc | one mismatch sample of `biquad_sch`, the copy on the schematic integrator: Q at the published V_P after an f0 search, and the output offset | vc_v, q, offset_mv (the larger of the BP and LP offsets) |
+| mc | one mismatch sample of `biquad_sch`, the copy on the schematic integrator: Q at the published V_P after an f0 search, and the output offset | vc_v, q, offset_bp_mv and offset_lp_mv (signed), offset_mv (the larger magnitude of the two) |
 
 benches/integ.sp is the drawn integrator's own bench (signoff/integ.toml): the integrator biased by the bias
 cell at the V_C that gives unity gain at 1 MHz (searched over 0.4..1.4 V), loaded by an ota input pair and a

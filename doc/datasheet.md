@@ -111,9 +111,9 @@ Run: closing run 1 of issue 21 (signoff run signoff/biquad.toml and signoff/inte
 
 Each figure is made by a committed script from a named run, printed under it with its source. `make
 datasheet` remakes the transistor ones with tools/datasheet_plots.py, from `signoff sim` runs of the ds_
-benches and the noise bench: datasheet run 1 of issue 13, on the circuit of closing run 1 of issue 13 (the
-working tree of 5dd6d99). The THD and IM3 figures come from records run 3 of issue 15 on the same circuit (on
-3c60190): the transistor points from `make records-transistor`, the model's sweeps from `make records-model`,
+benches and the noise bench: datasheet run 1 of issue 21, on the circuit of closing run 1 of issue 21 (on
+918de23). The THD and IM3 figures come from records run 1 of issue 21 on the same circuit (on 918de23): the
+transistor points from `make records-transistor`, the model's sweeps from `make records-model`,
 which draws them with tools/records_plots.py.
 
 ![BP and LP magnitude at Q = 5, 10 and 20](fig_response.png)
@@ -139,16 +139,16 @@ the extracted integrator, tt (bench noise).
 
 THD and gain change against BP swing for a 1 MHz tone at Q = 10: the model's amplitude sweep (line) and the
 transistors at three swings (points, bench ds_thd). doc/records/model_vs_transistor.csv holds the
-comparison (records run 3 of issue 15): within 0.2 dB at 150 mVpp, the model 3.6 and 4.7 dB high at 300 and 600
+comparison (records run 1 of issue 21): within 0.4 dB at 150 mVpp, the model 3.5 and 4.7 dB high at 300 and 600
 mVpp. The model's gain rises with the swing, by about 2 dB near 550 mVpp, and falls beyond: its 1 dB compression
-point lies at 646 mVpp at BP (80 mVpp in); the transistors', against 150 mVpp, is 0.35 dB up at 298 mVpp and 0.69
-dB down at 586 mVpp (bench ds_thd).
+point lies at 672 mVpp at BP (81 mVpp in); the transistors' gain, against 150 mVpp, is 0.31 dB up at 298 mVpp and
+0.36 dB down at 594 mVpp (bench ds_thd).
 
 ![IM3 against envelope](fig_im3.png)
 
 IM3 of two tones at f0 ± 20 kHz against their envelope at BP: the model (line) and the transistors at 150
-and 300 mVpp (points, bench ds_im3): -42.3 and -36.4 dBc, the model 1.5 dB lower and 0.3 dB higher (records run
-3 of issue 15).
+and 300 mVpp (points, bench ds_im3): -41.7 and -34.8 dBc, the model 1.3 and 0.4 dB lower (records run 1 of issue
+21).
 
 ![layout of the integrator](integ_layout.png)
 
@@ -205,13 +205,13 @@ Against "A 1-MHz voltage-controlled continuous-time bandpass/lowpass filter usin
 - **Q̂ = 20 and a net lead.** The paper makes Q̂ = 10 and compensates the OTA's lag exactly (C r_d = τ, eq.
   6). Here gm3 is G/20 and MP leads by more than the OTA lags, so V_P moves Q both ways about 10: 5 to 20 at
   a fixed V_C with f0 moving 0.23 % (qtune bench, closing run 1 of issue 21), against the paper's 5, 10 and 20
-  with f0 within 1 % (Fig. 6). The drawn OTA's own lag is 0.012..0.014 rad at 1 MHz near the tuned V_C at tt
-  (the model bench's oint table), so that Q stays at most 40 with V_P at the supply over the whole V_C
+  with f0 within 1 % (Fig. 6). The drawn OTA's own lag is 0.016..0.017 rad at 1 MHz for V_C of 0.75..0.82 V at
+  tt (the model bench's oint table, records run 1 of issue 21), so that Q stays at most 40 with V_P at the supply over the whole V_C
   window (36.7 at worst, tune bench, closing run 1 of issue 21).
 - **The V_C-to-current transfer.** The paper's g_mo is linear in V_C (eq. 4). Here I0 = (V_C − V_0)/R with
   V_0 about 0.32 V from a ratio of like resistors times an nfet diode voltage, so that V_0 does not move with
-  the poly corner, and G, and f0, rise with V_C from 0.29 MHz at 0.4 V to 1.60 MHz at 1.4 V at tt (bench
-  ds_f0_vc, datasheet run 1 of issue 13, figure above). The paper reaches 2.3 MHz at most; here the slow corner at 1.62 V reaches 1.45 MHz
+  the poly corner, and G, and f0, rise with V_C from 0.30 MHz at 0.4 V to 1.61 MHz at 1.4 V at tt (bench
+  ds_f0_vc, datasheet run 1 of issue 21, figure above). The paper reaches 2.3 MHz at most; here the slow corner at 1.62 V reaches 1.45 MHz
   at 1.4 V (reach bench, closing run 1 of issue 21), short of the 2 MHz stretch goal.
 - **The five-corner tuning window.** The paper tunes one chip at room temperature. Here V_C for 1 MHz lies
   at 0.587 V (ff_cold) to 1.099 V (ss_hot) (tune bench, closing run 1 of issue 21), inside 0.5..1.3 V, so that
@@ -220,5 +220,5 @@ Against "A 1-MHz voltage-controlled continuous-time bandpass/lowpass filter usin
   so metal4 over a cap_mim_m3_1 top plate is counted as wiring on top of the MIM model's own value. The
   generator's top-plate contact covers most of the plate with metal4 (about 10.48 pF a side extracted against
   10.03 in the model); the drawn integrator uses a 1 um contact strip instead, which leaves about 60 fF a side
-  (10.09 pF). With the capacitors at their model value the V_C for 1 MHz at ff_cold is 0.590 V (tune bench
-  on the schematic integrator, in the working tree of 17e0070), inside 0.5..1.3 V.
+  (10.09 pF). With the capacitors at their model value the V_C for 1 MHz at ff_cold is 0.585 V (tune bench
+  on the schematic integrator, on 918de23), inside 0.5..1.3 V.

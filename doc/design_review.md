@@ -63,6 +63,14 @@ notes, fourth pass.
 | S12 | comments and documents that no longer matched | low | bias M30's comment, the cmfb's and ota's wiring notes, benches.md's integ bench, the pending entries, each from a run | reading |
 | S13 | CI near its 30 minutes before the model bench | medium | with the model bench in: `.ci/run` in a fresh clone with an empty HOME took 1050 s and 95.0 processor minutes on six cores (9c42e13) and 2933 s and 94.7 processor minutes on two cores (555e09e); a six-core run beside other simulations read 101 processor minutes. Kept: im3's envelope and thd's shorter first pass; a shared operating point for cmloop does not hold in ngspice (design notes, fourth pass) | CI time in the closing note; in the fifth pass 1238 s and 134.8 processor minutes on 7ca70e8 (eight cores, idle), on a machine that ran a fixed scratch deck 1.5 times slower than in the morning; the 100-minute target stays open in signoff/pending (design notes, fifth pass, note 5) |
 
+## Findings since
+
+Figures are from mismatch record runs 1 and 2 (doc/records/mc_ss_cold.csv and the design notes, sixth pass).
+
+| id | failing case | severity | fix, or the reason for none | covered by |
+|---|---|---|---|---|
+| M1 | untrimmed offset over 25 mV on 6 of 200 samples at ss_cold, while 30 samples passed | high | NMOS mirrors at 2.25 times their area, followers at four: none of 200 over 25 mV, worst 22.6 | offset_spread; `make records-mc` |
+
 ## Crossings
 
 Each block's shortest bench once at the six crossings of signoff/crossings.toml, `signoff sim
