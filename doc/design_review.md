@@ -75,16 +75,16 @@ Figures are from mismatch record runs 1 and 2 (doc/records/mc_ss_cold.csv and th
 
 Each block's shortest bench once at the six crossings of signoff/crossings.toml, `signoff sim
 signoff/crossings.toml BENCH` for tune, thd, cmloop, biasloop and tuned, on the circuit of closing run 1 of
-issue 13 (the working tree of 760e15c: leaves from their schematics, integ extracted, the 40 us operating
-point). No limit is missed at any crossing.
+issue 21 (on 918de23: leaves from their schematics, integ extracted, the 40 us operating point). No limit is
+missed at any crossing.
 
 | figure (limit) | ff hot, 1.62 V | ff cold, 1.62 V | ss hot, low R and C | ff cold, 1.98 V, high R and C | ss cold, input CM +50 / -50 mV |
 |---|---|---|---|---|---|
-| tune: V_C for 1 MHz (0.5..1.3 V) | 0.737 | 0.643 | 0.717 | 0.859 | 0.920 / 0.920 |
-| tune: f0 error (at most 1 %) | 0.0009 | 0.002 | 0.0018 | 0.001 | 0.006 / 0.004 |
-| tune: q_vpmax (at most 40) | 29.9 | 30.0 | 32.1 | 26.0 | 25.7 / 25.7 |
-| thd: THD at BP, % (at most 1), and swing, mVpp (at least 300) | 0.101, 310.1 | 0.129, 302.9 | 0.114, 309.8 | 0.087, 308.6 | 0.132, 309.1 / 0.132, 309.1 |
-| cmloop: worst phase margin, degrees (at least 55) | 64.2 | 62.7 | 66.8 | 66.5 | 76.4 / 76.5 |
+| tune: V_C for 1 MHz (0.5..1.3 V) | 0.730 | 0.638 | 0.711 | 0.850 | 0.913 / 0.913 |
+| tune: f0 error (at most 1 %) | 0.0042 | 0.0003 | 0.001 | 0.001 | 0.0026 / 0.0025 |
+| tune: q_vpmax (at most 40) | 34.0 | 35.6 | 36.5 | 29.3 | 28.4 / 28.4 |
+| thd: THD at BP, % (at most 1), and swing, mVpp (at least 300) | 0.094, 309.8 | 0.123, 302.5 | 0.107, 309.7 | 0.086, 308.9 | 0.117, 308.2 / 0.117, 308.3 |
+| cmloop: worst phase margin, degrees (at least 55) | 64.5 | 63.0 | 67.5 | 66.8 | 76.9 / 76.9 |
 | biasloop: phase margin, degrees (at least 60) | 86.4 | 85.7 | 86.4 | 86.6 | 86.6 / 86.6 |
-| tuned: f0, MHz (0.99..1.01), and Q (9..11) | 0.9996, 10.01 | 0.9998, 10.03 | 0.9996, 10.01 | 1.0000, 10.02 | 0.9998, 10.02 / 0.9998, 10.02 |
-| tuned: Q after V_P is released (at most 3), and LP step gain (0.95..1.05) | 2.03, 1.002 | 2.10, 0.998 | 2.15, 0.998 | 1.29, 0.998 | 1.36, 0.982 / 1.36, 1.007 |
+| tuned: f0, MHz (0.99..1.01), and Q (9..11) | 0.9995, 10.01 | 0.9998, 10.04 | 0.9997, 10.01 | 1.0002, 10.02 | 0.9997, 10.02 / 0.9997, 10.02 |
+| tuned: Q after V_P is released (at most 3), and LP step gain (0.95..1.05) | 2.05, 1.002 | 2.13, 0.998 | 2.18, 0.998 | 1.29, 0.998 | 1.36, 0.982 / 1.36, 1.007 |
