@@ -6,37 +6,10 @@ import statistics
 import sys
 import tomllib
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from records_transistor import RecordsError as RecordError, figures_in  # noqa: E402
+
 COLUMNS = ["sample", "q", "offset_bp_mv", "offset_lp_mv", "offset_mv"]
-
-
-class RecordError(Exception):
-    pass
-
-
-def figures_in(path, names):
-    """The lines 'name = number' of a log for the names asked; each must be there once, readable and finite."""
-    if not path.is_file():
-        raise RecordError(f"{path}: missing, so the sample failed or has not finished")
-    found = {}
-    for line in path.read_text().splitlines():
-        first = re.match(r"\s*(\w+)", line)
-        if not first or first[1] not in names:
-            continue
-        name = first[1]
-        match = re.fullmatch(r"\s*\w+\s*=\s*(\S+)\s*", line)
-        if not match:
-            raise RecordError(f"{path}: unreadable line {line.strip()!r}")
-        if name in found:
-            raise RecordError(f"{path}: {name} printed twice")
-        try:
-            found[name] = float(match[1])
-        except ValueError:
-            raise RecordError(f"{path}: {name} is not a number ({match[1]!r})")
-        if not math.isfinite(found[name]):
-            raise RecordError(f"{path}: {name} = {match[1]}")
-    if missing := [name for name in names if name not in found]:
-        raise RecordError(f"{path}: no {', '.join(missing)}")
-    return found
 
 
 def sample_of(folder):

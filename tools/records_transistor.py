@@ -21,21 +21,26 @@ class RecordsError(Exception):
 
 
 def figures_in(path, names):
-    """The lines 'name = number' of a log for the names asked; each must be there once, and finite."""
+    """The lines 'name = number' of a log for the names asked; each must be there once, readable and finite."""
     if not path.is_file():
         raise RecordsError(f"{path}: missing, so the run failed or has not finished")
     found = {}
     for line in path.read_text().splitlines():
-        match = re.fullmatch(r"(\w+)\s*=\s*(\S+)", line.strip())
-        if match and match[1] in names:
-            if match[1] in found:
-                raise RecordsError(f"{path}: {match[1]} printed twice")
-            try:
-                found[match[1]] = float(match[2])
-            except ValueError:
-                raise RecordsError(f"{path}: {match[1]} is not a number ({match[2]!r})")
-            if not math.isfinite(found[match[1]]):
-                raise RecordsError(f"{path}: {match[1]} = {match[2]}")
+        first = re.match(r"\s*(\w+)", line)
+        if not first or first[1] not in names:
+            continue
+        name = first[1]
+        match = re.fullmatch(r"\s*\w+\s*=\s*(\S+)\s*", line)
+        if not match:
+            raise RecordsError(f"{path}: unreadable line {line.strip()!r}")
+        if name in found:
+            raise RecordsError(f"{path}: {name} printed twice")
+        try:
+            found[name] = float(match[1])
+        except ValueError:
+            raise RecordsError(f"{path}: {name} is not a number ({match[1]!r})")
+        if not math.isfinite(found[name]):
+            raise RecordsError(f"{path}: {name} = {match[1]}")
     if missing := [name for name in names if name not in found]:
         raise RecordsError(f"{path}: no {', '.join(missing)}")
     return found
