@@ -27,8 +27,8 @@ xc2h outn mn sky130_fd_pr__cap_mim_m3_1 W=24.85 L=24.85 MF=1 m=1
 * MP hangs from vss, so r_d follows neither the output common mode nor the signal; its p-well body, inside
 * its own deep n-well, is on vss and not on the substrate
 * W 20 in two fingers: Q = 20 at V_P = 1.59 V at tt, Q at V_P = vdd below 40 at V_C = 0.4 V, and Q = 10 at 0.91 V, where the overdrive keeps Q at ss_cold off its floor; L 1.5 so r_d falls at cold
-xmp1 mp vp vss vss sky130_fd_pr__nfet_01v8 L=1.5 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.012 nrs=0.012 sa=0 sb=0 sd=0 mult=1 m=1
-xmp2 mn vp vss vss sky130_fd_pr__nfet_01v8 L=1.5 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.012 nrs=0.012 sa=0 sb=0 sd=0 mult=1 m=1
+xmp1 mp vp vss vss sky130_fd_pr__nfet_01v8 L=1.5 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
+xmp2 mn vp vss vss sky130_fd_pr__nfet_01v8 L=1.5 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
 * about 5 kOhm keeps the capacitors in the loop with V_P low or open; drawn over the substrate
 xrp1 mp vss vsub sky130_fd_pr__res_high_po_0p35 L=4.2 mult=1 m=1
 xrp2 mn vss vsub sky130_fd_pr__res_high_po_0p35 L=4.2 mult=1 m=1
