@@ -615,3 +615,8 @@ corner named, from the block benches (benches/blocks/) or the biquad benches (be
    357.1 uVrms (341.5 before; the rise was not run apart), supply current 289.3 uA, im3 -34.8, -34.2, -43.3,
    -30.4 and -39.0 dBc at tt, ss_cold, ss_hot, ff_cold and ff_hot. The LP spread stays above the 7 mV budget:
    25 mV lies 3.0 standard deviations from its mean, which is open in signoff/pending (offset_sigma).
+5. **MP's nrd and nrs stayed at W 24's value.** They were 0.012 (0.29/24) after MP went to W 20, which
+   flattered the schematic integrator that the mismatch rows run: mc_q read 8.067 at sample 17. Fix: 0.0145
+   (0.29/20). Mismatch record run 3 (200 samples, on 68d1585): the offsets as in run 2 (no sample over 25 mV,
+   worst 22.62 mV, standard deviation 6.82 and 8.28 mV at BP and LP), Q 8.052..9.546; mc_q over the sign-off's
+   30 samples reads 8.052. The extracted integrator, which every other row runs, does not read these values.

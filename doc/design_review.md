@@ -65,7 +65,7 @@ notes, fourth pass.
 
 ## Findings since
 
-Figures are from mismatch record runs 1 and 2 (doc/records/mc_ss_cold.csv and the design notes, sixth pass).
+Figures are from mismatch record runs 1 and 3 (doc/records/mc_ss_cold.csv and the design notes, sixth pass).
 
 | id | failing case | severity | fix, or the reason for none | covered by |
 |---|---|---|---|---|
