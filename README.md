@@ -39,7 +39,7 @@ Rows still missed are in signoff/pending. The drawn integrator's own row, integ_
 signoff/integ.toml`, which CI runs; it is not repeated here.
 
 <!-- results: begin -->
-Run: closing run 1 of issue 21 (signoff run signoff/biquad.toml and signoff/integ.toml on 918de23), from build/signoff/biquad/spec/table.md.
+Run: the CI run of 2455fee (signoff run signoff/biquad.toml and signoff/integ.toml in a fresh clone), from build/signoff/biquad/spec/table.md.
 
 | row | limit | worst | where | least | greatest | margin | from |
 |---|---|---|---|---|---|---|---|
@@ -52,7 +52,7 @@ Run: closing run 1 of issue 21 (signoff run signoff/biquad.toml and signoff/inte
 | thd_bp | ≤ 1 % | 0.13429 | ff_cold | 0.068749 | 0.13429 | +86.6 % | schematic leaves, extracted integ |
 | thd_swing | ≥ 300 mVpp | 302.53 | ff_cold | 302.53 | 310.01 | +0.8 % | schematic leaves, extracted integ |
 | noise_out | ≤ 400 uVrms | 357.14 | tt | 357.14 | 357.14 | +10.7 % | schematic leaves, extracted integ |
-| mc_q | 8..12.5 | 8.0671 | ss_cold sample 17 | 8.0671 | 9.2229 | +0.8 % | schematic leaves, schematic integ (integ_sch) |
+| mc_q | 8..12.5 | 8.0523 | ss_cold sample 17 | 8.0523 | 9.2033 | +0.7 % | schematic leaves, schematic integ (integ_sch) |
 | mc_offset | ≤ 25 mV | 15.203 | ss_cold sample 11 | 1.1275 | 15.203 | +39.2 % | schematic leaves, schematic integ (integ_sch) |
 | cm_pm | ≥ 55 deg | 59.797 | ff_cold | 59.797 | 76.914 | +8.7 % | schematic leaves, extracted integ |
 | bias_pm | ≥ 60 deg | 85.72 | ff_cold | 85.72 | 87.171 | +42.9 % | schematic leaves, extracted integ |

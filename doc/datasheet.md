@@ -71,7 +71,7 @@ from transistors with the extracted integrator, from the schematic integrator (t
 specification sets them) or from the extracted integrator alone.
 
 <!-- characteristics: begin -->
-Run: closing run 1 of issue 21 (signoff run signoff/biquad.toml and signoff/integ.toml on 918de23). min and max are over the corners (or mismatch samples) that each row runs at; typ is tt.
+Run: the CI run of 2455fee (signoff run signoff/biquad.toml and signoff/integ.toml in a fresh clone). min and max are over the corners (or mismatch samples) that each row runs at; typ is tt.
 
 | parameter | row | limit | min | typ | max | at | source |
 |---|---|---|---|---|---|---|---|
@@ -84,7 +84,7 @@ Run: closing run 1 of issue 21 (signoff run signoff/biquad.toml and signoff/inte
 | THD at 300 mVpp differential bandpass output, 1 MHz, Q of 10 (extracted integrator once drawn) | thd_bp | ≤ 1 % | 0.06875 | 0.08891 | 0.1343 | tt, ss_cold, ss_hot, ff_cold, ff_hot | transistors, extracted integ |
 | bandpass output swing at which THD is taken | thd_swing | ≥ 300 mVpp | 302.5 | 307.9 | 310 | tt, ss_cold, ss_hot, ff_cold, ff_hot | transistors, extracted integ |
 | differential bandpass output noise, 10 kHz to 10 MHz, from .noise | noise_out | ≤ 400 uVrms | 357.1 | 357.1 | 357.1 | tt | transistors, extracted integ |
-| Q with V_P at its typical setting for Q = 10, every mismatch sample | mc_q | 8..12.5 | 8.067 |  | 9.223 | ss_cold, 30 samples | transistors, schematic integ |
+| Q with V_P at its typical setting for Q = 10, every mismatch sample | mc_q | 8..12.5 | 8.052 |  | 9.203 | ss_cold, 30 samples | transistors, schematic integ |
 | untrimmed differential output offset, worse of bandpass and lowpass, every mismatch sample | mc_offset | ≤ 25 mV | 1.128 |  | 15.2 | ss_cold, 30 samples | transistors, schematic integ |
 | phase margin of the worst common-mode loop, at V_P = 0, the typical Q = 10 setting and vdd | cm_pm | ≥ 55 deg | 59.8 | 65.19 | 76.91 | tt, ss_cold, ss_hot, ff_cold, ff_hot | transistors, extracted integ |
 | phase margin of the V_C-to-current converter's loop, worst of V_C = 0.4 V, the published V_C and 1.4 V | bias_pm | ≥ 60 deg | 85.72 | 86.51 | 87.17 | tt, ss_cold, ss_hot, ff_cold, ff_hot | transistors, extracted integ |
