@@ -39,7 +39,7 @@ Top cell `biquad vdd vss iref vc vp inp inn bpp bpn lpp lpn vcm` (spice/biquad.s
 | vss | supply | 0 V | ground; the substrate of every leaf (vsub) joins it inside the top cell |
 | iref | in | 10 uA | reference current sunk into the IP from vdd |
 | vc | in | 0.4..1.4 V | f0 control; 1 MHz lies at 0.587..1.099 V over the five corners (tune bench, closing run 1 of issue 21) |
-| vp | in | 0..vdd | Q control: Q 5, 10, 20 at 0.702, 0.908, 1.589 V at tt (qtune bench at the published V_C, closing run 1 of issue 21); an open vp is pulled to 0 V, Q about 1.6 |
+| vp | in | 0..vdd | Q control: Q 5, 10, 20 at 0.702, 0.908, 1.589 V at tt (qtune bench at the published V_C, closing run 1 of issue 21); at 1 MHz, V_P within 0..vdd reaches Q = 20 at tt and the fast corners but not at ss_cold or ss_hot; an open vp is pulled to 0 V, Q about 1.6 |
 | inp, inn | in | vcm ± 50 mV common mode | differential input, from 1 kΩ a side |
 | bpp, bpn | out | about 1.0 V common mode | bandpass output, PMOS followers, into 1 pF a side |
 | lpp, lpn | out | about 1.0 V common mode | lowpass output, PMOS followers, into 1 pF a side |
@@ -97,7 +97,7 @@ Run: the CI run of 2455fee (signoff run signoff/biquad.toml and signoff/integ.to
 | f0 at V_C = 1.4 V, 1.62 V and the slow corner | f0_reach_2mhz (stretch) | ≥ 2 MHz | 1.445 |  | 1.445 | ss_cold | transistors, extracted integ |
 | dynamic range at 1% THD, on the model | dynamic_range (stretch) | ≥ 60 dB | 60.05 | 62.21 | 63.67 | tt, ss_cold, ss_hot, ff_cold, ff_hot | model against transistors (extracted integ) |
 | model against transistors on Q, worst of V_C = 0.5, 0.9 and 1.3 V at the V_P for Q = 5, 10 and 20 | model_q | ≤ 5 % | 2.429 | 2.429 | 2.429 | tt | model against transistors (extracted integ) |
-| largest Q with V_P at the supply, at V_C = 0.4 V, the tuned V_C and 1.4 V: far from oscillation | q_vpmax | ≤ 40 | 28.31 | 32.4 | 36.67 | tt, ss_cold, ss_hot, ff_cold, ff_hot | transistors, extracted integ |
+| largest Q with V_P at the supply, over V_C = 0.4 V, the tuned V_C and 1.4 V: far from oscillation; the largest over the V_C window, not the Q reached at the 1 MHz trim | q_vpmax | ≤ 40 | 28.31 | 32.4 | 36.67 | tt, ss_cold, ss_hot, ff_cold, ff_hot | transistors, extracted integ |
 | third-order intermodulation of two tones at f0 - 20 kHz and f0 + 20 kHz, 300 mVpp envelope at BP: Q must not follow the envelope | im3 | ≤ -40 dBc | -43.32 | -34.79 | -30.38 | tt, ss_cold, ss_hot, ff_cold, ff_hot | transistors, extracted integ |
 | untrimmed output offset, mean plus three standard deviations over the mismatch samples: the parts that 30 samples do not draw stay inside 25 mV | offset_spread | ≤ 25 mV | -3.027 |  | 19.21 | ss_cold, 3sigma of 30 samples | transistors, schematic integ |
 | the V_C for 1 MHz keeps 0.1 V from each end of the tuning window, for the crossings and the extracted capacitance | tune_vc_margin | 0.5..1.3 V | 0.5873 | 0.784 | 1.099 | tt, ss_cold, ss_hot, ff_cold, ff_hot | transistors, extracted integ |
@@ -204,8 +204,10 @@ Against "A 1-MHz voltage-controlled continuous-time bandpass/lowpass filter usin
   instead of losing its integrators; an open vp is pulled to 0 V inside.
 - **Q̂ = 20 and a net lead.** The paper makes Q̂ = 10 and compensates the OTA's lag exactly (C r_d = τ, eq.
   6). Here gm3 is G/20 and MP leads by more than the OTA lags, so V_P moves Q both ways about 10: 5 to 20 at
-  a fixed V_C with f0 moving 0.23 % (qtune bench, closing run 1 of issue 21), against the paper's 5, 10 and 20
-  with f0 within 1 % (Fig. 6). The drawn OTA's own lag is 0.016..0.017 rad at 1 MHz for V_C of 0.75..0.82 V at
+  a fixed V_C at tt with f0 moving 0.23 % (qtune bench, closing run 1 of issue 21), against the paper's 5, 10
+  and 20 with f0 within 1 % (Fig. 6). Tuned to 1 MHz, V_P within 0..vdd reaches Q = 20 at tt and the fast
+  corners but not at ss_cold or ss_hot, where the supply is 1.62 V and the net lead at V_P = vdd stays larger;
+  the specification's Q-setting row is at tt. The drawn OTA's own lag is 0.016..0.017 rad at 1 MHz for V_C of 0.75..0.82 V at
   tt (the model bench's oint table, records run 1 of issue 21), so that Q stays at most 40 with V_P at the supply over the whole V_C
   window (36.7 at worst, tune bench, closing run 1 of issue 21).
 - **The V_C-to-current transfer.** The paper's g_mo is linear in V_C (eq. 4). Here I0 = (V_C − V_0)/R with
